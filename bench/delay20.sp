@@ -1,0 +1,5 @@
+Spordel delay, 20 uA range
+.param range200=0 istep=1u
+.include chain.spice
+.include delay.spice
+.end

@@ -1,0 +1,17 @@
+* cc_core
+.subckt cc_core IN RANGE EN IBIAS A VDD VSS
+XBIAS IBIAS EN A RANGE IN ENB VBN VBP VDD VSS cc_bias
+XINPUT IN EN ENB VBN VBP X GN GP VDD VSS cc_input
+XPP IN GN GP RANGE VDD VSS cc_pushpull
+XINV1 X EN X1 VDD VSS cc_inv
+XINV2A X1 EN A VDD VSS cc_inv
+XINV2B X1 EN A VDD VSS cc_inv
+
+* WIRE LOADS
+* Estimates for the schematic, dropped once the core is drawn.
+XWIN IN VSS cparasitic c=8f
+XWX X VSS cparasitic c=3f
+XWGN GN VSS cparasitic c=3f
+XWGP GP VSS cparasitic c=3f
+XWA A VSS cparasitic c=5f
+.ends cc_core
