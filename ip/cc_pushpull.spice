@@ -1,13 +1,18 @@
 * cc_pushpull
-.subckt cc_pushpull IN GN GP RANGE VDD VSS
+.subckt cc_pushpull IN GN GP RANGE EN VDD VSS
 
 * RANGE SWITCHES
-XPRB RANGEB RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNRB RANGEB RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* The range units are also parked while EN is low. XPSN alone would leave GNU a PMOS threshold above the parked GN, and the nine NMOS units would then draw about 14 uA from VDD.
+XPRB1 RANGEB RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; NAND of RANGE and EN, static
+XPRB2 RANGEB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNRB1 RANGEB RANGE NRB VSS sg13_lv_nmos w=0.6u l=0.13u ; series pair at twice the inverter width
+XNRB2 NRB EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPRO RANGEON RANGEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNRO RANGEON RANGEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPSN GNU RANGEB GN VDD sg13_lv_pmos w=1u l=0.13u      ; passes GN near VDD to the range units
-XNON GNU RANGEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; range NMOS gates at VSS on the 20 uA range
-XNSP GPU RANGE GP VSS sg13_lv_nmos w=1u l=0.13u       ; passes GP near VSS to the range units
-XPOP GPU RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.13u     ; range PMOS gates at VDD on the 20 uA range
+XNON GNU RANGEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; range NMOS gates at VSS on the 20 uA range and while disabled
+XNSP GPU RANGEON GP VSS sg13_lv_nmos w=1u l=0.13u     ; passes GP near VSS to the range units
+XPOP GPU RANGEON VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; range PMOS gates at VDD on the 20 uA range and while disabled
 
 * UNIT FOR BOTH RANGES
 * Drain terminal on IN puts the inner diffusion of the two fingers there, which halves the junction area on IN.
