@@ -1,0 +1,44 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= function
+CORNER ?= tt
+
+.PHONY: setup function sim tables pytest signoff test iq-sweep plots
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# MAIN JOB
+function: setup
+	signoff sim signoff/spordel.toml function --corner tt
+
+sim: setup
+	signoff sim signoff/spordel.toml $(BENCH) --corner $(CORNER)
+
+# DESIGN DATA
+tables: setup
+	$(PYTHON) tools/sizing_tables.py --out build/tables --jobs 2
+
+iq-sweep: setup
+	$(PYTHON) tools/iq_sweep.py
+
+plots: setup
+	$(PYTHON) tools/plots.py
+
+# TESTS
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+test: pytest
+	@mkdir -p build
+	@$(MAKE) --no-print-directory signoff
