@@ -22,13 +22,16 @@ IIN ref in_source pwl(0 {fs} 200n {fs} 700n {-fs} 701n {fs} 1201n {-fs} 1202n {f
 + 6100n {0.04*fs} 6200n {0.04*fs} 9400n {-0.04*fs} 9500n {-0.04*fs})
 
 * NOISE
-* Transient analysis is noiseless, so a seeded random current stands in for the input noise.
-.param noise_rms={3n*(1+9*range200)}
+* Transient analysis is noiseless, so a seeded random current stands in for the input noise. Its 1 ns samples carry
+* the rms input noise of the noise bench at ff_hot, the noisiest corner, over the loop bandwidth.
+.param noise_rms={35n + 125n*range200}
 INOISE ref in trrandom(2 1n 0 {noise_rms} 0)
 
 .control
 save i(vmeas) v(gate) v(vddh) v(en) v(vdd) v(full_scale) v(in) i(vdd)
-tran 0.2n 9500n
+* The internal step is held to 0.5 ns. With free steps the 200 uA run at ff_hot stopped at the down crossing with
+* 'timestep too small'.
+tran 0.2n 9500n 0 0.5n
 
 * DISABLED STATE
 * IN and the core current once EN has been low for 50 ns. The 10 uA bench bias current is taken out of the VDD current.

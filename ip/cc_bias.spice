@@ -16,19 +16,28 @@ XPREF PREF PREF VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2  ; weak inversion so the b
 XPPASS VBP ENB PREF VDD sg13_lv_pmos w=1u l=0.13u      ; passes the PMOS gate line while enabled
 XPPARK VBP EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u      ; parks VBP at VDD when disabled
 
+* HYSTERESIS STEERING
+* A is not full swing while X sits near its trip, and the hysteresis switches on A alone would turn at about 0.35 V,
+* well below the level shifter's decision at mid-rail. AH is A restored by two inverters, the first a copy of the
+* level shifter's input inverter, so the hysteresis current changes over exactly where GATE does.
+XPA1 AB A VDD VDD sg13_lv_pmos w=2u l=0.13u            ; same size as the level shifter's input inverter
+XNA1 AB A VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPA2 AH AB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNA2 AH AB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * HYSTERESIS, 20 UA RANGE
-XPH1 HP1 VBP VDD VDD sg13_lv_pmos w=0.3u l=5u          ; 40 nA, 1/50 of PREF in W/L
-XPS1 IN A HP1 VDD sg13_lv_pmos w=0.3u l=0.13u          ; sources into IN while A is low (GATE high)
-XNS1 IN A HN1 VSS sg13_lv_nmos w=0.3u l=0.13u          ; sinks from IN while A is high
-XNH1 HN1 VBN VSS VSS sg13_lv_nmos w=0.3u l=7.5u        ; 40 nA, 1/250 of the reference in W/L
+XPH1 HP1 VBP VDD VDD sg13_lv_pmos w=0.6u l=0.4u        ; 200 nA at tt, ten times the input noise of 22 nA rms at ff_hot, equal to XNH1
+XPS1 IN AH HP1 VDD sg13_lv_pmos w=0.3u l=0.13u          ; sources into IN while GATE is high
+XNS1 IN AH HN1 VSS sg13_lv_nmos w=0.3u l=0.13u          ; sinks from IN while GATE is low
+XNH1 HN1 VBN VSS VSS sg13_lv_nmos w=0.3u l=2.15u       ; 200 nA at tt, 1/50 of the reference. Lengths set on the operating point, narrow devices do not scale by W/L
 
 * HYSTERESIS, 200 UA RANGE EXTRA
 XPRB RANGEB RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; local RANGE inverter
 XNRB RANGEB RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPH2 HP2 VBP VDD VDD sg13_lv_pmos w=0.36u l=0.67u      ; 360 nA, 9 times the 20 uA range current
+XPH2 HP2 VBP VDD VDD sg13_lv_pmos w=5.4u l=0.67u       ; 1.2 uA at tt, 1.4 uA in all against 163 nA rms of noise at ff_hot
 XPR2 HP3 RANGEB HP2 VDD sg13_lv_pmos w=0.3u l=0.13u
-XPS2 IN A HP3 VDD sg13_lv_pmos w=0.3u l=0.13u
-XNS2 IN A HN3 VSS sg13_lv_nmos w=0.3u l=0.13u
+XPS2 IN AH HP3 VDD sg13_lv_pmos w=0.3u l=0.13u
+XNS2 IN AH HN3 VSS sg13_lv_nmos w=0.3u l=0.13u
 XNR2 HN3 RANGE HN2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XNH2 HN2 VBN VSS VSS sg13_lv_nmos w=0.36u l=1u          ; 360 nA
+XNH2 HN2 VBN VSS VSS sg13_lv_nmos w=1.4u l=1u          ; 1.2 uA at tt
 .ends cc_bias

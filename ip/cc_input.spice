@@ -22,6 +22,12 @@ XRP2 GP GP X X sg13_lv_pmos w=2u l=0.13u ng=2
 XRP3 GP GP X X sg13_lv_pmos w=2u l=0.13u ng=2
 XRP4 GP GP X X sg13_lv_pmos w=2u l=0.13u ng=2
 
+* COMPENSATION
+* The bypass capacitors carry X onto the follower gates above the replica pole, which the range gates bring down to about 300 MHz on the 200 uA range.
+XCN X GN cap_cmim w=5.7u l=5.7u                        ; 50 fF, against about 30 fF of gates on GN
+XCP X GP cap_cmim w=5.7u l=5.7u                        ; 50 fF, against about 30 fF of gates on GP
+XCM X IN cap_cmim w=3.6u l=3.6u                        ; 20 fF Miller across the input inverter, splits the X and IN poles
+
 * DISABLE
 XNGN GN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u        ; NMOS followers off
 XPGP GP EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u         ; PMOS followers off

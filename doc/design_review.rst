@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. The last four came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth concerns a part that is not built yet.
+
+Every covering bench is a deck in ``bench/`` and runs in ``signoff run signoff/spordel.toml``. A bench that covers a fault runs whether its row is met or not, and unmet rows stand in the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - tt, +-1 uA. inv1 fed from the follower gates, which rest near the rails, so no inverter trip point is ever crossed and GATE never toggles.
+     - high
+     - inv1 takes X, which rests at IN, and is a ratioed copy of the input inverter so that its trip tracks X.
+     - delay20 and function at every corner
+   * - DR2
+     - EN low with positive input. EN reached only one level-shifter input, leaving GATE high or set by a ratio with static VDDH current.
+     - high
+     - One EN-gated node A (inv2 in NAND form) sets everything after it, and ls_hv makes the complement of A itself.
+     - function, EN steps at +FS and +1.8 FS, every corner
+   * - DR3
+     - ss_cold, 1.08 V. Two follower gate-source voltages and two saturation voltages do not fit, and the battery collapses to class B.
+     - high
+     - Followers in deep weak inversion, PMOS bodies on IN, headroom margins printed.
+     - loop (gn_margin_mv, gp_margin_mv) and delay20 at ss_cold
+   * - DR4
+     - ss_cold, 200 uA range. Source-side range switches at mid-rail do not conduct at 1.08 V, and switches wide enough load IN with about 900 fF.
+     - high
+     - The range units' gates are switched between GN/GP and their off rails, and their sources stay on IN.
+     - delay200 at ss_cold, loop in both ranges
+   * - DR5
+     - Follower gm grows with input current, so the IN pole crosses the inverter pole inside the input range and peaking reaches 5 to 8 dB away from zero input.
+     - medium
+     - The loop bench sweeps DC input from -1.8 FS to +1.8 FS and the bench's 50 fF and 10 uS count in the second pole.
+     - loop_peaking at every corner, both ranges
+   * - DR6
+     - VDDH up while VDD is 0, or a VDD brown-out with GATE high. The latch settles by mismatch and GATE can sit at VDDH.
+     - high
+     - A VDD-good detector in the VDDH domain holds ls_hv in the GATE-low state, and the latch is loaded towards GATE low.
+     - powerup, every corner
+   * - DR7
+     - Slow crossing at 1 nA/ns or slower. About 3 nA rms of input noise gives several GATE pulses per crossing, and no noiseless bench shows it.
+     - high
+     - Hysteresis current of about ten times the rms input noise, scaled by RANGE. The function bench adds a seeded noise current to its slow crossing.
+     - function at every corner, offset20
+   * - DR8
+     - offset_20u with a design exactly on budget fails for about one seed set in six.
+     - medium
+     - Systematic part 0.20 uA and sigma 0.18 uA, 0.74 uA in all.
+     - offset_20u at -20 C and 110 C
+   * - DR9
+     - delay_200u at ss_hot. The inverters take about 1.1 ns there, so the budget column summed to 6.1 ns.
+     - high
+     - Column re-split from slow-corner figures with 0.5 ns margin.
+     - delay200 at ss_hot and ss_cold
+   * - DR10
+     - delay_200u at ss_hot with Iq of 0.1 uA per unit. Held to 3 dB of peaking the 200 uA loop needs about 4 ns, and both ranges share the input inverter.
+     - high
+     - Iq of at least 0.5 uA per unit, chosen at ss_hot.
+     - delay200 and loop_peaking in both ranges
+   * - DR11
+     - ss_cold with +-1 uA in. X moves about 25 mV and a level-shifter input fed from inv1 never turns on its sg13_hv pull-down.
+     - medium
+     - inv1 and inv2 turn 25 mV at X into full swing, and ls_hv takes only full-swing complementary inputs.
+     - delay20 and delay200 at ss_cold with the 3.6 V driver supply
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - EN low, 200 uA range, +FS in. The followers stop and nothing holds IN, which rides up to about VDD plus a PMOS threshold on sg13_lv gates. At zero input the input inverter and inv1 sit at their trip points while disabled.
+     - high
+     - An NMOS in cc_input holds IN at VSS while EN is low, sized for 360 uA. The range units are parked while EN is low as well.
+     - disabled_in and disabled_current, from the function bench at every corner, both ranges
+   * - SR2
+     - EN rises with a small negative input (-1 uA on the 20 uA range). The loop starts with X high and the overshoot at X could cross inv1's trip and pulse GATE high.
+     - medium
+     - EN now rises at -FS/20 and -FS in the function bench, and any GATE pulse there counts as an error. No pulse appeared at the typical corner, so no delayed enable was added.
+     - function_typical and function, both ranges
+   * - SR3
+     - 200 uA range. A slow crossing spanning only +-0.75 uA never reaches a trip point offset by up to 2 uA, so a chain that never trips passes the chatter test.
+     - medium
+     - The slow crossing spans +-0.04 FS, beyond the allowed offsets in both ranges, and the function meter requires exactly one GATE edge in each direction. A missing edge is an error.
+     - function rows, meter tests on a missing edge
+   * - SR4
+     - The second channel repeats cc_core but was said to share cc_bias, which lives inside cc_core and is switched by one channel's EN.
+     - medium
+     - Every channel repeats the complete cc_core, cc_bias included, with its own IBIAS, EN and RANGE. The second channel is not built yet.
+     - pending until the second channel is built
