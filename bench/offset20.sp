@@ -5,12 +5,14 @@ Spordel input offset, 20 uA range
 VEN en_drive 0 {vdd}
 
 * RAMPS
-* 5 nA/ns from -1.5 uA up through zero and back down, so the delay moves a trip by about 10 nA.
-IIN ref in_source pwl(0 -1.5u 200n -1.5u 800n 1.5u 1000n 1.5u 1600n -1.5u 1700n -1.5u)
+* 6 nA/ns from -3 uA up through zero and back down. The span holds an offset of 2.5 uA plus the hysteresis, so a
+* sample far outside the row still gives a figure. The delay moves each trip by about 25 nA, equal and opposite on
+* the two ramps, so the mean is unmoved.
+IIN ref in_source pwl(0 -3u 200n -3u 1200n 3u 1400n 3u 2400n -3u 2500n -3u)
 
 .control
 save i(vmeas) v(gate) v(vddh)
-tran 0.05n 1700n
+tran 0.05n 2500n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt i(vmeas) v(gate) v(vddh)

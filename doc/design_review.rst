@@ -30,7 +30,7 @@ First review
    * - DR3
      - ss_cold, 1.08 V. Two follower gate-source voltages and two saturation voltages do not fit, and the battery collapses to class B.
      - high
-     - Followers in deep weak inversion, PMOS bodies on IN, headroom margins printed.
+     - Followers in deep weak inversion, PMOS bodies on IN, headroom margins printed. The first cut still falls short: at ss_cold and ss_hot the loop opens inside full scale, which stands in the pending list.
      - loop (gn_margin_mv, gp_margin_mv) and delay20 at ss_cold
    * - DR4
      - ss_cold, 200 uA range. Source-side range switches at mid-rail do not conduct at 1.08 V, and switches wide enough load IN with about 900 fF.
@@ -40,17 +40,17 @@ First review
    * - DR5
      - Follower gm grows with input current, so the IN pole crosses the inverter pole inside the input range and peaking reaches 5 to 8 dB away from zero input.
      - medium
-     - The loop bench sweeps DC input from -1.8 FS to +1.8 FS and the bench's 50 fF and 10 uS count in the second pole.
+     - The loop bench sweeps DC input from -1.8 FS to +1.8 FS and the bench's 50 fF and 10 uS count in the second pole. The first cut peaked by 5 to 7 dB. Capacitors from X to GN, X to GP and X to IN bring it under 1 dB wherever the loop is closed, in both ranges, without a RANGE-switched part.
      - loop_peaking at every corner, both ranges
    * - DR6
      - VDDH up while VDD is 0, or a VDD brown-out with GATE high. The latch settles by mismatch and GATE can sit at VDDH.
      - high
-     - A VDD-good detector in the VDDH domain holds ls_hv in the GATE-low state, and the latch is loaded towards GATE low.
+     - A VDD-good detector in the VDDH domain holds ls_hv in the GATE-low state, and the latch is loaded towards GATE low. The detector's output defaults to the hold state while VDD is 0.
      - powerup, every corner
    * - DR7
      - Slow crossing at 1 nA/ns or slower. About 3 nA rms of input noise gives several GATE pulses per crossing, and no noiseless bench shows it.
      - high
-     - Hysteresis current of about ten times the rms input noise, scaled by RANGE. The function bench adds a seeded noise current to its slow crossing.
+     - Hysteresis current of about ten times the rms input noise, scaled by RANGE. The function bench adds a seeded noise current to its slow crossing. The noise bench gives up to 22 nA rms on the 20 uA range, not 3 nA, so the current is 200 nA each way (1.4 uA on the 200 uA range), and it is steered by A restored to full swing.
      - function at every corner, offset20
    * - DR8
      - offset_20u with a design exactly on budget fails for about one seed set in six.

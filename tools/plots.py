@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Draw the datasheet curves from fresh testbench runs at the typical corner."""
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.meter import read_table  # noqa: E402
+
+CONFIG = "signoff/spordel.toml"
+BENCHES = ("delay20", "function")
+
+
+def simulate(out, corner):
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--out", str(out), "-j", "2"]
+    result = subprocess.run(command, cwd=ROOT)
+    if result.returncode != 0:
+        raise SystemExit(f"{' '.join(command)} exited with {result.returncode}")
+
+
+def wave(out, bench, run):
+    path = out / "spec" / bench / run / "wave.txt"
+    if not path.is_file():
+        raise SystemExit(f"missing {path}")
+    return path
+
+
+# DELAY
+
+def plot_delay(out, corner, target):
+    t, current, gate, _ = read_table(wave(out, "delay20", corner), 4)
+    window = (t > 280e-9) & (t < 340e-9)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4))
+    upper.plot(t[window] * 1e9, current[window] * 1e6)
+    upper.set_ylabel("Input (uA)")
+    lower.plot(t[window] * 1e9, gate[window])
+    lower.set_ylabel("GATE (V)")
+    lower.set_xlabel("Time (ns)")
+    upper.set_title(f"+-1 uA step, 20 uA range, {corner}, schematic")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+# FUNCTION
+
+def plot_function(out, corner, target):
+    figure, axes = plt.subplots(2, 2, sharex=True, figsize=(8, 4.5))
+    for column, range200 in enumerate((0, 1)):
+        t, current, gate, vddh, enable, _ = read_table(wave(out, "function", f"{corner}_range200_{range200}"), 6)
+        window = t < 3000e-9
+        axes[0][column].plot(t[window] * 1e6, current[window], label="input (FS)")
+        axes[0][column].plot(t[window] * 1e6, enable[window], label="EN (V)")
+        axes[0][column].set_title(f"{20 * (1 + 9 * range200)} uA range, {corner}, schematic")
+        axes[1][column].plot(t[window] * 1e6, gate[window] / vddh[window])
+        axes[1][column].set_xlabel("Time (us)")
+    axes[0][0].legend(loc="lower left", fontsize=7)
+    axes[1][0].set_ylabel("GATE / VDDH")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/plots", help="folder for the runs")
+    parser.add_argument("--images", default="doc/img", help="folder for the PNG files")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    out = (ROOT / args.out).resolve()
+    images = ROOT / args.images
+    images.mkdir(parents=True, exist_ok=True)
+    simulate(out, args.corner)
+    plot_delay(out, args.corner, images / "delay20.png")
+    plot_function(out, args.corner, images / "function.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -31,7 +31,35 @@ The input node drives a CMOS inverter whose output X hangs the gates of a comple
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic with estimated wire loads, worst over the five corners, both ranges where the row asks for them, from `signoff run signoff/spordel.toml` (the run that CI makes). The offset row is 3 sigma about the mean of 30 fixed-seed mismatch samples at tt, at -20 C and 110 C.
+
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| Function, typical corner | 0 wrong periods | 0 | tt, both ranges | met |
+| Function, every corner | 0 wrong periods | 1 | ff_cold and ff_hot, 200 uA range | missed |
+| Delay, 20 uA range, +-1 uA | 15 ns | 6.09 ns | ss_cold | met |
+| Delay, 20 uA range, stretch | 8 ns | 6.09 ns | ss_cold | met |
+| Delay, 200 uA range, +-10 uA | 6 ns | 3.24 ns | ss_cold | met |
+| Gate rise and fall, 10 to 90 %, 3.0 V | 2 ns | 0.56 ns | ss_hot | met |
+| Offset, 20 uA range | +-1 uA | -1.46 uA | tt, 110 C | missed |
+| Offset, stretch | +-0.4 uA | -1.46 uA | tt, 110 C | missed |
+| Duty error, 20 uA range | 5 pts | 2.01 pts | ff_hot, 50 % | met |
+| Duty error, 200 uA range | 2 pts | 1.68 pts | ff_hot, 10 % | met |
+| Core power, +1 uA in | 300 uW | 112.8 uW | tt | met |
+| Input loop peaking | 3 dB | 0.90 dB where the loop is closed | ff_cold, 200 uA range | no figure at ss_cold and ss_hot |
+| Model against transistors | 20 % | | | model not built |
+| Power-up, GATE high with VDD below 0.7 V (own row) | 0 events | 0 | every corner | met |
+| Power-up at VDD 1.08 V, VDDH 3.0 V and 3.6 V (own row) | 0 events | 0 | every corner | met |
+| IN with EN low (own row) | 150 mV | 102.6 mV | ss_hot, 200 uA range | met |
+| VDD current with EN low, bias excluded (own row) | 1 uA | 0.46 uA | ff_hot, 200 uA range | met |
+
+The verdict of this run is SIGNOFF OPEN. Every missed row stands in `signoff/pending` with its figure and cause.
+
+![GATE after a 1 uA step at tt](doc/img/delay20.png)
+
+![Function bench at tt](doc/img/function.png)
+
+Both plots are drawn by `make plots` (tools/plots.py), which reruns the delay20 and function benches at tt on the schematic.
 
 ## Status
 
