@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import hashlib
 import math
 import os
 import re
@@ -15,6 +16,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# The meter is imported from the source tree, so no bytecode may land beside it.
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(ROOT))
+from model import meter  # noqa: E402
+
 # KIT
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -22,15 +28,22 @@ MODELS = KIT / "models"
 OSDI = KIT / "osdi"
 
 # CORNERS
+# As locked in the limits file. Passives follow the process (slow takes wcs, fast bcs).
 CORNERS = {
     "tt": {"process": "tt", "passives": "typ", "temp": 27, "vdd": 1.2, "vddh": 3.3},
+    "ss_cold": {"process": "ss", "passives": "wcs", "temp": -20, "vdd": 1.08, "vddh": 3.6},
     "ss_hot": {"process": "ss", "passives": "wcs", "temp": 110, "vdd": 1.08, "vddh": 3.0},
     "ff_cold": {"process": "ff", "passives": "bcs", "temp": -20, "vdd": 1.32, "vddh": 3.6},
-    "ss_cold": {"process": "ss", "passives": "wcs", "temp": -20, "vdd": 1.08, "vddh": 3.6},
+    "ff_hot": {"process": "ff", "passives": "bcs", "temp": 110, "vdd": 1.32, "vddh": 3.6},
 }
-DELAY_CORNERS = ("tt", "ss_hot")
-OFFSET_TEMPS = (27, -20, 110)  # typical models, no mismatch
-LOOP_CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
+DELAY_CORNERS = tuple(CORNERS)
+LOOP_CORNERS = tuple(CORNERS)
+OFFSET_TEMPS = (-20, 27, 110)  # typical models, no mismatch
+
+# POST-PROCESSING
+# The same windows as the delay20, delay200 and offset20 benches of the sign-off configuration.
+DELAY_AFTER = 250e-9
+OFFSET_AFTER = 150e-9
 
 # SWEEP
 IQ_UA = (0.25, 0.5, 1.0, 2.0)
@@ -39,11 +52,19 @@ DRAWN_BATTERY = {
     "XPB": "XPB GN VBP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2",
     "XNB": "XNB GP VBN VSS VSS sg13_lv_nmos w=2u l=1u",
 }
-LOOP_POINTS = (("zero", 0.0), ("plus_0.1fs", 0.1), ("minus_0.1fs", -0.1), ("plus_0.2fs", 0.2), ("minus_0.2fs", -0.2),
-               ("plus_fs", 1.0), ("minus_fs", -1.0))
+LOOP_POINTS = (("zero", 0.0), ("plus_0.1fs", 0.1), ("minus_0.1fs", -0.1), ("plus_0.2fs", 0.2),
+               ("minus_0.2fs", -0.2), ("plus_fs", 1.0), ("minus_fs", -1.0), ("plus_1.8fs", 1.8),
+               ("minus_1.8fs", -1.8))
 AC_START, AC_STOP, AC_PER_DECADE = 1e3, 1e11, 40
 ROLLOFF_DB = -20  # the response must fall this far below its low-frequency value before AC_STOP
 LOW_FLAT = 0.01  # the first decade must be flat to 1 %
+TRACKING = 0.5  # a follower gate that follows X by less than this is pinned, and the loop is open
+DECIDED = 0.1  # A must lie this fraction of VDD away from mid-rail
+
+# Starting guesses for the operating point, tried in turn while the previous one needed a transient op
+# or settled with A near mid-rail. The first puts IN and X at mid-rail, where they balance. A starts
+# at the rail that the sign of the input asks for, and at zero input at either rail.
+LOOP_STARTS = (("v(in)", "v(xdut.xcore.x)"), (), ("v(in)",))
 
 OP_VECTORS = ("v(xdut.a)", "v(xdut.xcore.gn)", "v(xdut.xcore.gp)", "v(in)", "v(vdd)",
               "@n.xdut.xcore.xpp.xfn0.nsg13_lv_nmos[ids]", "@n.xdut.xcore.xpp.xfp0.nsg13_lv_pmos[ids]")
@@ -52,11 +73,15 @@ CELLS = ("cc_bias", "cc_input", "cc_pushpull", "cc_inv", "cc_core", "ls_hv", "dr
 FAILURE = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-    r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
+    r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|iteration limit reached|"
     r"^Too (few|many) parameters for subcircuit|Transient op|on non-existent node", re.I | re.M)
 
 
 class SweepError(Exception):
+    pass
+
+
+class OperatingPointError(SweepError):
     pass
 
 
@@ -67,7 +92,7 @@ class Run:
     corner: str
     temp: float
     folder: Path
-    deck: str
+    decks: tuple
     range200: int = 0
     point: str = ""
     fraction: float = 0.0
@@ -77,7 +102,7 @@ class Run:
 
 # BATTERY SOURCES
 def battery_lines(iq):
-    """XPB and XNB scaled with Iq at their drawn finger widths, so each stays a copy of its reference."""
+    """XPB and XNB scaled with Iq in whole fingers of their drawn width where possible."""
     scale = iq / DRAWN_IQ_UA
     if scale not in (0.5, 1, 2, 4):
         raise SweepError(f"Iq {iq} uA is not a width step of the battery sources")
@@ -93,27 +118,31 @@ def battery_lines(iq):
     }
 
 
-def copy_blocks(iq, folder):
-    ip = folder / "ip"
-    bench = folder / "bench"
-    for path in (ip, bench):
-        if path.exists():
-            shutil.rmtree(path)
-        path.mkdir(parents=True)
-    for cell in CELLS:
-        shutil.copy(ROOT / "ip" / f"{cell}.spice", ip)
-    for deck in (ROOT / "bench").iterdir():
-        shutil.copy(deck, bench)
+def read_sources():
+    """Every file that a deck includes, read once so that all Iq points see the same design."""
+    sources = {f"ip/{cell}.spice": (ROOT / "ip" / f"{cell}.spice").read_text() for cell in CELLS}
+    for deck in sorted((ROOT / "bench").iterdir()):
+        if deck.is_file():
+            sources[f"bench/{deck.name}"] = deck.read_text()
 
     # The scaling assumes the drawn battery sources, so a changed cc_input stops the sweep.
-    text = (ip / "cc_input.spice").read_text()
+    text = sources["ip/cc_input.spice"]
     for name, drawn in DRAWN_BATTERY.items():
         if len(re.findall(rf"^{re.escape(drawn)}\s*(;.*)?$", text, flags=re.M)) != 1:
             raise SweepError(f"cc_input: {name} is no longer drawn as '{drawn}'")
-    if iq != DRAWN_IQ_UA:
-        for name, line in battery_lines(iq).items():
-            text = re.sub(rf"^{name} .*$", line, text, flags=re.M)
-    (ip / "cc_input.spice").write_text(text)
+    return sources
+
+
+def copy_blocks(iq, folder, sources):
+    for path in (folder / "ip", folder / "bench"):
+        if path.exists():
+            shutil.rmtree(path)
+        path.mkdir(parents=True)
+    for name, text in sources.items():
+        if name == "ip/cc_input.spice" and iq != DRAWN_IQ_UA:
+            for device, line in battery_lines(iq).items():
+                text = re.sub(rf"^{device} .*$", line, text, flags=re.M)
+        (folder / name).write_text(text)
 
 
 # DECKS
@@ -152,36 +181,38 @@ def bench_deck(title, corner, temp, body):
     return "\n".join([title, *header(corner, temp), *body, ".end", ""])
 
 
-def loop_body(bench, range200, fraction):
-    # A starts from the rail its input sign asks for, so the operating point lands on a
-    # branch of the hysteresis loop. At zero input the systematic offset picks the branch.
+def loop_body(bench, range200, fraction, start, a_high):
     fs = 20e-6 * (10 if range200 else 1)
-    nodeset = [] if fraction == 0 else [f".nodeset v(xdut.a)={'0' if fraction > 0 else '{vdd}'}"]
+    nodeset = [f"{node}={{vdd/2}}" for node in start] + [f"v(xdut.a)={'{vdd}' if a_high else '0'}"]
     return [
         f".param range200={range200}",
         *expand(bench / "chain.spice"),
         "VEN en_drive 0 {vdd}",
         f"IIN ref in_source dc {fraction * fs:g} ac 1",
-        *nodeset,
+        f".nodeset {' '.join(nodeset)}",
+        # The VDD-good mirror of the level shifter runs at nanoamps at ss_cold and can need more than
+        # the default 100 Newton iterations.
+        ".option itl1=500",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
         f"wrdata op.txt {' '.join(OP_VECTORS)}",
-        "save xdut.xcore.gn",
+        "save xdut.xcore.gn xdut.xcore.gp xdut.xcore.x",
         f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
         "let gain = mag(v(xdut.xcore.gn))",
-        "wrdata ac.txt gain",
+        *[f"let {node}_{part} = {part}(v(xdut.xcore.{node}))" for node in ("gn", "gp", "x") for part in ("real", "imag")],
+        "wrdata ac.txt gain gn_real gn_imag gp_real gp_imag x_real x_imag",
         ".endc",
     ]
 
 
 # RUNS
-def simulate(run):
+def simulate(run, deck):
     run.folder.mkdir(parents=True, exist_ok=True)
     for stale in ("wave.txt", "op.txt", "ac.txt", "run.log"):
         (run.folder / stale).unlink(missing_ok=True)
-    (run.folder / "run.sp").write_text(run.deck)
+    (run.folder / "run.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(run.folder.parent.parent))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run.folder, capture_output=True, text=True,
                             env=environment)
@@ -191,15 +222,21 @@ def simulate(run):
         raise SweepError(f"ngspice exited with {result.returncode}")
     found = FAILURE.search(log)
     if found:
-        raise SweepError(f"ngspice log: {found.group(0).strip()}")
+        error = OperatingPointError if found.group(0).lower() == "transient op" else SweepError
+        raise error(f"ngspice log: {found.group(0).strip()}")
 
 
-def meter(kind, wave, after):
-    result = subprocess.run([sys.executable, "-m", "model.meter", kind, str(wave), "--after", f"{after:g}"],
-                            cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SweepError(f"meter {kind}: {result.stderr.strip()}")
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M))
+def measure(kind, wave):
+    try:
+        t, iin, gate, vddh = meter.read_table(wave, 4)
+        if kind == "delay":
+            figures = meter.measure_delay(t, iin, gate, vddh, DELAY_AFTER)
+        else:
+            figures = meter.measure_offset(t, iin, gate, vddh, OFFSET_AFTER)
+    except meter.MeterError as error:
+        raise SweepError(f"meter {kind}: {error}") from None
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise SweepError(f"meter {kind}: a figure came out not finite")
     return {name: float(value) for name, value in figures.items()}
 
 
@@ -222,79 +259,110 @@ def read_named(path, names):
     return [data[:, header.index(name)] for name in names]
 
 
-def loop_figures(run, fraction):
+def loop_figures(run):
     a, gn, gp, node_in, vdd, drain_n, drain_p = (column[0] for column in read_named(run.folder / "op.txt", OP_VECTORS))
-    # positive input current holds A low
-    low, high = a < 0.1 * vdd, a > 0.9 * vdd
-    if not (low or high) or (fraction > 0 and not low) or (fraction < 0 and not high):
-        raise SweepError(f"A rests at {a:.3f} V, not at the rail of the input sign")
-    frequency, gain = read_named(run.folder / "ac.txt", ["frequency", "gain"])
+
+    # A failed operating point leaves IN far from mid-rail, as in the loop bench.
+    if abs(node_in - vdd / 2) > vdd / 4:
+        raise OperatingPointError(f"operating point refused, IN rests at {node_in:.3f} V")
+
+    # Positive input current holds A low. Near a trip point A is not full swing, so it is judged
+    # against mid-rail, where the hysteresis steering and the level shifter decide. A point that
+    # settles with A close to mid-rail is the unstable balance of the hysteresis loop.
+    low, high = a < (0.5 - DECIDED) * vdd, a > (0.5 + DECIDED) * vdd
+    if not (low or high) or (run.fraction > 0 and not low) or (run.fraction < 0 and not high):
+        raise OperatingPointError(f"A rests at {a:.3f} V, not on the side of the input sign")
+
+    names = ["frequency", "gain", "gn_real", "gn_imag", "gp_real", "gp_imag", "x_real", "x_imag"]
+    frequency, gain, *parts = read_named(run.folder / "ac.txt", names)
+    gn_ac, gp_ac, x_ac = (complex(real[0], imaginary[0]) for real, imaginary in zip(parts[0::2], parts[1::2]))
+    if x_ac == 0:
+        raise SweepError("X does not move at the lowest frequency")
+    track_n, track_p = (gn_ac / x_ac).real, (gp_ac / x_ac).real
+    open_loop = min(track_n, track_p) < TRACKING
+
+    # An open point gives no peaking, so its response is not held to the sweep checks.
     decade = frequency < 10 * AC_START
-    if np.ptp(gain[decade]) > LOW_FLAT * gain[0]:
+    if not open_loop and np.ptp(gain[decade]) > LOW_FLAT * gain[0]:
         raise SweepError("response not flat over the first decade")
-    if 20 * math.log10(gain[-1] / gain[0]) > ROLLOFF_DB:
+    if not open_loop and 20 * math.log10(gain[-1] / gain[0]) > ROLLOFF_DB:
         raise SweepError("response has not rolled off by the end of the sweep")
     peak = int(np.argmax(gain))
     return {
         "peaking_db": 20 * math.log10(gain[peak] / gain[0]),
-        "peak_hz": frequency[peak],
-        "gain_ohm": gain[0],
-        "gn_margin_v": vdd - gn,
-        "gp_margin_v": gp,
-        "in_rest_mv": (node_in - vdd / 2) * 1e3,
+        "peak_hz": float(frequency[peak]),
+        "gain_ohm": float(gain[0]),
+        "track_n": track_n,
+        "track_p": track_p,
+        "open": float(open_loop),
+        "gn_margin_v": float(vdd - gn),
+        "gp_margin_v": float(gp),
+        "in_rest_mv": float((node_in - vdd / 2) * 1e3),
         "a_high": float(high),
-        "follower_n_ua": abs(drain_n) * 1e6,
-        "follower_p_ua": abs(drain_p) * 1e6,
+        "follower_n_ua": float(abs(drain_n) * 1e6),
+        "follower_p_ua": float(abs(drain_p) * 1e6),
     }
 
 
 def execute(run):
     try:
-        simulate(run)
         if run.bench.startswith("delay"):
-            run.figures = meter("delay", run.folder / "wave.txt", 250e-9)
+            simulate(run, run.decks[0])
+            run.figures = measure("delay", run.folder / "wave.txt")
         elif run.bench == "offset20":
-            run.figures = meter("offset", run.folder / "wave.txt", 150e-9)
+            simulate(run, run.decks[0])
+            run.figures = measure("offset", run.folder / "wave.txt")
         else:
-            run.figures = loop_figures(run, run.fraction)
+            for attempt, deck in enumerate(run.decks):
+                try:
+                    simulate(run, deck)
+                    run.figures = loop_figures(run)
+                    run.figures["start"] = float(attempt)
+                    break
+                except OperatingPointError as error:
+                    if attempt + 1 == len(run.decks):
+                        raise SweepError(f"{error}, at every one of {len(run.decks)} starting points") from None
     except SweepError as error:
         run.error = str(error)
     return run
 
 
 # PLAN
-def plan(out):
+def plan(out, sources):
     runs = []
     for iq in IQ_UA:
         folder = out / f"{iq:g}"
-        copy_blocks(iq, folder)
+        copy_blocks(iq, folder, sources)
         bench = folder / "bench"
 
         for name in ("delay20", "delay200"):
             for corner in DELAY_CORNERS:
                 temp = CORNERS[corner]["temp"]
                 deck = bench_deck(f"Iq {iq:g} uA, {name}, {corner}", corner, temp, expand(bench / f"{name}.sp"))
-                runs.append(Run(iq, name, corner, temp, folder / "runs" / f"{name}_{corner}", deck))
+                runs.append(Run(iq, name, corner, temp, folder / "runs" / f"{name}_{corner}", (deck,)))
 
         for temp in OFFSET_TEMPS:
             deck = bench_deck(f"Iq {iq:g} uA, offset20, tt at {temp} C", "tt", temp, expand(bench / "offset20.sp"))
-            runs.append(Run(iq, "offset20", "tt", temp, folder / "runs" / f"offset20_tt_{temp}", deck))
+            runs.append(Run(iq, "offset20", "tt", temp, folder / "runs" / f"offset20_tt_{temp}", (deck,)))
 
         for range200 in (0, 1):
+            loop = f"loop{200 if range200 else 20}"
             for corner in LOOP_CORNERS:
                 temp = CORNERS[corner]["temp"]
                 for point, fraction in LOOP_POINTS:
-                    body = loop_body(bench, range200, fraction)
                     title = f"Iq {iq:g} uA, loop, {'200' if range200 else '20'} uA range, {corner}, {point}"
-                    name = f"loop{200 if range200 else 20}_{corner}_{point}"
-                    runs.append(Run(iq, f"loop{200 if range200 else 20}", corner, temp, folder / "runs" / name,
-                                    bench_deck(title, corner, temp, body), range200, point, fraction))
+                    branches = (False, True) if fraction == 0 else (fraction < 0,)
+                    decks = tuple(bench_deck(title, corner, temp, loop_body(bench, range200, fraction, start, a_high))
+                                  for start in LOOP_STARTS for a_high in branches)
+                    runs.append(Run(iq, loop, corner, temp, folder / "runs" / f"{loop}_{corner}_{point}",
+                                    decks, range200, point, fraction))
     return runs
 
 
 # RESULTS
 def summary(runs):
-    """One row per Iq. A figure whose run failed stays empty."""
+    """One row per Iq. A figure that could not be taken is left out and listed in failed, with its
+    reason and whether a run failed for it (those are reported run by run)."""
     rows = {iq: {"iq_ua": iq} for iq in IQ_UA}
     failed = {}
     for run in runs:
@@ -302,36 +370,47 @@ def summary(runs):
         if run.bench.startswith("delay"):
             key = f"{run.bench}_{run.corner}_ns"
             if run.error:
-                failed[(run.iq, key)] = run.error
+                failed[(run.iq, key)] = (run.error, True)
             else:
                 row[key] = run.figures["delay_ns"]
         elif run.bench == "offset20":
-            key = f"offset20_tt_{run.temp:g}C_ua"
+            keys = (f"offset20_tt_{run.temp:g}C_ua", f"hysteresis20_tt_{run.temp:g}C_ua")
             if run.error:
-                failed[(run.iq, key)] = run.error
+                for key in keys:
+                    failed[(run.iq, key)] = (run.error, True)
             else:
-                row[key] = run.figures["offset_ua"]
-                row[f"hysteresis20_tt_{run.temp:g}C_ua"] = run.figures["hysteresis_ua"]
+                row[keys[0]] = run.figures["offset_ua"]
+                row[keys[1]] = run.figures["hysteresis_ua"]
 
-    # worst peaking and tightest headroom over the DC points, only when every point ran
+    # Peaking is the worst over the points where both follower gates still follow X. Points where
+    # one is pinned at its rail are counted instead, because their ratio compares feedthrough with
+    # a near-zero low-frequency value. Nothing is reported for a group in which any point failed.
     loops = {}
     for run in runs:
         if run.bench.startswith("loop"):
             loops.setdefault((run.iq, run.bench, run.corner), []).append(run)
     for (iq, bench, corner), group in loops.items():
-        keys = [f"{bench}_{corner}_peaking_db", f"{bench}_{corner}_peaking_zero_db",
-                f"{bench}_{corner}_gn_margin_v", f"{bench}_{corner}_gp_margin_v", f"{bench}_{corner}_iq_ua"]
+        prefix = f"{bench}_{corner}"
+        keys = [f"{prefix}_peaking_db", f"{prefix}_open_points", f"{prefix}_zero_peaking_db",
+                f"{prefix}_gn_margin_v", f"{prefix}_gp_margin_v", f"{prefix}_iq_ua"]
         broken = [run for run in group if run.error]
         if broken:
             for key in keys:
-                failed[(iq, key)] = "; ".join(f"{run.point}: {run.error}" for run in broken)
+                failed[(iq, key)] = ("; ".join(f"{run.point}: {run.error}" for run in broken), True)
             continue
         zero = next(run for run in group if run.point == "zero")
-        rows[iq][keys[0]] = max(run.figures["peaking_db"] for run in group)
-        rows[iq][keys[1]] = zero.figures["peaking_db"]
-        rows[iq][keys[2]] = zero.figures["gn_margin_v"]
-        rows[iq][keys[3]] = zero.figures["gp_margin_v"]
-        rows[iq][keys[4]] = 0.5 * (zero.figures["follower_n_ua"] + zero.figures["follower_p_ua"])
+        closed = [run for run in group if not run.figures["open"]]
+        if closed:
+            worst = max(closed, key=lambda run: run.figures["peaking_db"])
+            rows[iq][keys[0]] = worst.figures["peaking_db"]
+            rows[iq][f"{prefix}_peaking_point"] = worst.point
+        else:
+            failed[(iq, keys[0])] = ("the loop is open at every point", False)
+        rows[iq][keys[1]] = sum(1 for run in group if run.figures["open"])
+        rows[iq][keys[2]] = zero.figures["peaking_db"]
+        rows[iq][keys[3]] = zero.figures["gn_margin_v"]
+        rows[iq][keys[4]] = zero.figures["gp_margin_v"]
+        rows[iq][keys[5]] = 0.5 * (zero.figures["follower_n_ua"] + zero.figures["follower_p_ua"])
     return rows, failed
 
 
@@ -340,11 +419,17 @@ def columns():
     names += [f"{bench}_{corner}_ns" for bench in ("delay20", "delay200") for corner in DELAY_CORNERS]
     names += [f"offset20_tt_{temp:g}C_ua" for temp in OFFSET_TEMPS]
     names += [f"hysteresis20_tt_{temp:g}C_ua" for temp in OFFSET_TEMPS]
-    names += [f"{bench}_{corner}_peaking{kind}_db" for bench in ("loop20", "loop200") for corner in LOOP_CORNERS
-              for kind in ("", "_zero")]
+    for bench in ("loop20", "loop200"):
+        for corner in LOOP_CORNERS:
+            names += [f"{bench}_{corner}_{kind}" for kind in
+                      ("peaking_db", "peaking_point", "open_points", "zero_peaking_db")]
     names += [f"loop20_{corner}_iq_ua" for corner in LOOP_CORNERS]
     names += [f"loop20_{corner}_{rail}_margin_v" for corner in LOOP_CORNERS for rail in ("gn", "gp")]
     return names
+
+
+def cell(value):
+    return value if isinstance(value, str) else f"{value:.6g}"
 
 
 def write_csv(path, rows, names):
@@ -352,7 +437,7 @@ def write_csv(path, rows, names):
         writer = csv.writer(handle)
         writer.writerow(names)
         for iq in IQ_UA:
-            writer.writerow(["" if name not in rows[iq] else f"{rows[iq][name]:.6g}" for name in names])
+            writer.writerow([cell(rows[iq][name]) if name in rows[iq] else "failed" for name in names])
 
 
 def write_points(path, runs):
@@ -361,21 +446,73 @@ def write_points(path, runs):
         writer = csv.writer(handle)
         writer.writerow(names)
         for run in runs:
+            where = [f"{run.iq:g}", run.bench, run.corner, f"{run.temp:g}", run.point]
             if run.error:
-                writer.writerow([f"{run.iq:g}", run.bench, run.corner, f"{run.temp:g}", run.point, "error", ""])
+                writer.writerow([*where, "error", run.error])
                 continue
             for figure, value in run.figures.items():
-                writer.writerow([f"{run.iq:g}", run.bench, run.corner, f"{run.temp:g}", run.point, figure,
-                                 f"{value:.6g}"])
+                writer.writerow([*where, figure, f"{value:.6g}"])
 
 
-def table(rows, names):
-    shown = [name for name in names if name != "iq_ua"]
-    lines = [f"{'figure':<32}" + "".join(f"{f'Iq {iq:g} uA':>12}" for iq in IQ_UA)]
-    for name in shown:
-        cells = ["failed" if name not in rows[iq] else f"{rows[iq][name]:.3f}" for iq in IQ_UA]
-        lines.append(f"{name:<32}" + "".join(f"{cell:>12}" for cell in cells))
-    return "\n".join(lines) + "\n"
+def write_sources(path, sources):
+    lines = [f"{hashlib.sha256(text.encode()).hexdigest()[:16]}  {name}" for name, text in sorted(sources.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# SHORT TABLE
+def worst(row, keys, corners, largest=True):
+    """Worst value over corners and the corner it belongs to, or None when any corner failed."""
+    if not keys or any(key not in row for key in keys):
+        return None
+    values = [row[key] for key in keys]
+    index = int(np.argmax(values) if largest else np.argmin(values))
+    return values[index], corners[index]
+
+
+def table(rows, failed):
+    lines = [("figure", [f"Iq {iq:g} uA" for iq in IQ_UA])]
+
+    def add(label, texts):
+        lines.append((label, texts))
+
+    def missing(iq, keys):
+        # a peaking figure that is missing only because the loop is open everywhere says so
+        causes = [failed[(iq, key)] for key in keys if (iq, key) in failed]
+        return "failed (open)" if causes and not any(from_run for _, from_run in causes) else "failed"
+
+    def single(label, name, digits, unit):
+        add(label, [f"{rows[iq][name]:.{digits}f} {unit}" if name in rows[iq] else missing(iq, [name])
+                    for iq in IQ_UA])
+
+    def worst_row(label, template, corners, digits, unit, largest=True):
+        texts = []
+        for iq in IQ_UA:
+            keys = [template.format(corner=corner) for corner in corners]
+            found = worst(rows[iq], keys, corners, largest)
+            texts.append(missing(iq, keys) if found is None else f"{found[0]:.{digits}f} {unit} {found[1]}")
+        add(label, texts)
+
+    for corner in ("tt", "ss_cold", "ss_hot"):
+        single(f"Iq per unit, {corner}", f"loop20_{corner}_iq_ua", 3, "uA")
+    worst_row("delay20, worst", "delay20_{corner}_ns", DELAY_CORNERS, 2, "ns")
+    worst_row("delay200, worst", "delay200_{corner}_ns", DELAY_CORNERS, 2, "ns")
+    for temp in OFFSET_TEMPS:
+        single(f"offset20, tt {temp} C", f"offset20_tt_{temp:g}C_ua", 3, "uA")
+    worst_row("peaking 20 uA range, worst", "loop20_{corner}_peaking_db", LOOP_CORNERS, 2, "dB")
+    worst_row("peaking 200 uA range, worst", "loop200_{corner}_peaking_db", LOOP_CORNERS, 2, "dB")
+    for bench in ("loop20", "loop200"):
+        texts = []
+        for iq in IQ_UA:
+            counts = [rows[iq].get(f"{bench}_{corner}_open_points") for corner in LOOP_CORNERS]
+            texts.append("failed" if None in counts else f"{sum(counts):g} of {len(LOOP_POINTS) * len(LOOP_CORNERS)}")
+        add(f"open points, {bench[4:]} uA range", texts)
+    worst_row("GN margin, worst", "loop20_{corner}_gn_margin_v", LOOP_CORNERS, 3, "V", largest=False)
+    worst_row("GP margin, worst", "loop20_{corner}_gp_margin_v", LOOP_CORNERS, 3, "V", largest=False)
+
+    label_width = max(len(label) for label, _ in lines) + 2
+    cell_width = max(len(text) for _, texts in lines for text in texts) + 2
+    return "\n".join(f"{label:<{label_width}}" + "".join(f"{text:>{cell_width}}" for text in texts)
+                     for label, texts in lines) + "\n"
 
 
 # MAIN
@@ -389,33 +526,44 @@ def main():
         if not required.exists():
             print(f"error: kit file {required} not found", file=sys.stderr)
             return 1
+    if shutil.which("ngspice") is None:
+        print("error: ngspice not found", file=sys.stderr)
+        return 1
+    try:
+        sources = read_sources()
+    except SweepError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
     out = arguments.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
-    for stale in (out / "iq_sweep.csv", out / "points.csv", out / "table.txt"):
-        stale.unlink(missing_ok=True)
+    for stale in ("iq_sweep.csv", "points.csv", "table.txt", "sources.txt"):
+        (out / stale).unlink(missing_ok=True)
     osdi = [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *osdi]
     for iq in IQ_UA:
         (out / f"{iq:g}").mkdir(exist_ok=True)
         (out / f"{iq:g}" / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_sources(out / "sources.txt", sources)
 
-    runs = plan(out)
+    runs = plan(out, sources)
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         runs = list(pool.map(execute, runs))
 
     rows, failed = summary(runs)
-    names = columns()
-    write_csv(out / "iq_sweep.csv", rows, names)
+    write_csv(out / "iq_sweep.csv", rows, columns())
     write_points(out / "points.csv", runs)
-    text = table(rows, names)
+    text = table(rows, failed)
     (out / "table.txt").write_text(text)
     print(text, end="")
 
-    errors = [run for run in runs if run.error]
-    for run in errors:
-        print(f"error: Iq {run.iq:g} uA, {run.folder.name}: {run.error}", file=sys.stderr)
-    return 1 if errors or failed else 0
+    for run in runs:
+        if run.error:
+            print(f"error: Iq {run.iq:g} uA, {run.folder.name}: {run.error}", file=sys.stderr)
+    for (iq, key), (reason, from_run) in failed.items():
+        if not from_run:
+            print(f"error: Iq {iq:g} uA, {key}: {reason}", file=sys.stderr)
+    return 1 if failed or any(run.error for run in runs) else 0
 
 
 if __name__ == "__main__":

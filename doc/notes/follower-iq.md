@@ -1,0 +1,82 @@
+# Follower quiescent current
+
+The source followers in cc_pushpull run class AB at a quiescent current Iq per unit. Iq is set in cc_input by the battery sources XPB and XNB, which carry 2 uA each (copies of PREF and NPREF in cc_bias) into the four replica units of one follower pair. With X resting at IN, every follower unit then carries a quarter of that.
+
+We keep Iq at 0.5 uA per unit. It gives the shortest 20 uA range delay of the sweep at every corner, the loop peaks by less than 1 dB wherever it is closed, and its 200 uA range delay is within 0.2 ns of the fastest point of the sweep at every corner. The cost is offset, which grows with Iq, and the 20 uA offset row is still unmet (see the note "Input offset on the 20 uA range").
+
+## What Iq trades
+
+- A smaller Iq lowers the follower gm at rest, so a given input current moves X further. A trip difference between the input inverter and inv1 then costs less input current, and the followers need less gate drive, which leaves more headroom at ss_cold.
+- A larger Iq turns every millivolt of trip error into more input current (about 2 Iq/(n UT) per volt, as the architecture's section on the input loop puts it) and uses up headroom at ss_cold.
+- The architecture expected the 200 uA range to settle too slowly below 0.5 uA at ss_hot. That does not show in the sweep (2.91 ns at 0.25 uA and 2.96 ns at 0.5 uA at ss_hot). The lower bound comes from the 20 uA range instead, whose delay is 0.1 ns to 0.65 ns longer at 0.25 uA than at 0.5 uA.
+- With the compensation in cc_input the damping falls only a little at a large Iq. On the 20 uA range the peaking at ff_hot rises from 0.43 dB at 0.5 uA to 0.81 dB at 2 uA, and nowhere where the loop is closed does it reach 1.1 dB.
+
+## Sweep
+
+tools/iq_sweep.py copies the schematics and the benches, resizes XPB and XNB in the copy of cc_input, and runs every point with the corner settings of the sign-off configuration. The meter is the project's own (model/meter.py), with the windows of the delay20, delay200 and offset20 benches.
+
+| Iq per unit | XPB | XNB |
+|---|---|---|
+| 0.25 uA | 4 um / 0.5 um, 1 finger | 1 um / 1 um |
+| 0.5 uA (drawn) | 8 um / 0.5 um, 2 fingers | 2 um / 1 um |
+| 1 uA | 16 um / 0.5 um, 4 fingers | 4 um / 1 um, 2 fingers |
+| 2 uA | 32 um / 0.5 um, 8 fingers | 8 um / 1 um, 4 fingers |
+
+At 0.25 uA XNB is narrower than NPREF, so it is a scaled copy rather than an exact one. The table below therefore also gives the measured Iq.
+
+- Delay: the delay20 and delay200 decks at all five corners.
+- Offset: the offset20 deck with typical models and no mismatch at -20 C, 27 C and 110 C, which is the systematic part.
+- Loop: at 0, +-0.1 FS, +-0.2 FS, +-FS and +-1.8 FS in both ranges and at all five corners, an operating point and an AC run from the input current to GN. The peaking is the largest over the points where both follower gates still follow X (GN/X and GP/X of at least 0.5 at 1 kHz). A point where a gate has reached its rail is counted as open and left out.
+- Iq is the mean of the two 20 uA range unit currents at zero input. The headroom margins are VDD - GN and GP at zero input.
+
+A run or a measure that fails is printed as failed, and the script then exits non-zero. The figures below come from the schematic (estimated wire loads, no extraction) as committed in 0145d5e, produced by `python3 tools/iq_sweep.py --out /tmp/run_iq/last` in 27 minutes on two ngspice processes. `make iq-sweep` runs the same sweep into build/iq_sweep.
+
+## Results
+
+Worst over the five corners, with the corner where it occurs.
+
+| Iq per unit | Iq measured at tt, ss_cold, ss_hot | delay20 | delay200 | Offset at -20 C | Offset at 27 C | Offset at 110 C | Peaking, 20 uA range | Peaking, 200 uA range |
+|---|---|---|---|---|---|---|---|---|
+| 0.25 uA | 0.30, 0.16, 0.25 uA | 6.22 ns, ss_cold | 3.06 ns, ss_cold | -0.138 uA | -0.179 uA | -0.163 uA | 0.50 dB, ff_cold | 1.07 dB, ff_hot |
+| 0.5 uA | 0.55, 0.30, 0.49 uA | 6.09 ns, ss_cold | 3.24 ns, ss_cold | -0.182 uA | -0.243 uA | -0.257 uA | 0.46 dB, ff_cold | 0.90 dB, ff_cold |
+| 1 uA | 1.04, 0.49, 0.91 uA | 6.32 ns, ss_cold | 3.79 ns, ss_cold | -0.274 uA | -0.363 uA | -0.418 uA | 0.65 dB, ff_cold | 0.91 dB, ff_cold |
+| 2 uA | 1.95, 0.75, 1.64 uA | failed, ff_hot | failed, ff_hot | -0.365 uA | -0.500 uA | -0.614 uA | failed, ss_cold | failed, ss_cold |
+
+The 20 uA range delay at each corner shows where 0.5 uA sits.
+
+| Iq per unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.25 uA | 4.27 ns | 6.22 ns | 5.89 ns | 3.23 ns | 3.65 ns |
+| 0.5 uA | 3.81 ns | 6.09 ns | 5.25 ns | 3.02 ns | 3.54 ns |
+| 1 uA | 4.27 ns | 6.32 ns | 5.28 ns | 3.77 ns | 4.64 ns |
+| 2 uA | 5.98 ns | 6.94 ns | 6.05 ns | 12.63 ns | failed |
+
+Headroom at ss_cold, zero input, with the open loop points out of the nine per range:
+
+| Iq per unit | VDD - GN | GP | Open points, 20 uA range | Open points, 200 uA range |
+|---|---|---|---|---|
+| 0.25 uA | 52 mV | 106 mV | 8 | 8 |
+| 0.5 uA | 37 mV | 80 mV | 8 | 8 |
+| 1 uA | 25 mV | 61 mV | 8 | 8 |
+| 2 uA | 16 mV | 43 mV | 9 | 9 |
+
+The failures at 2 uA are the design's, not the sweep's:
+
+- At ff_hot GATE rises at the first positive step and then stays high through every negative step, in both ranges. The measured Iq there is 3.1 uA per unit. The likely cause is the offset, which grows with Iq at every temperature of the sweep, but we did not take it apart.
+- At ss_cold the loop is open at every point, zero input included, so there is no peaking figure.
+- The 20 uA delay at ff_cold is 12.6 ns, close to the 15 ns row.
+
+## Offset with mismatch
+
+Offset scales with the follower gm, so the mismatch part should fall with Iq as the systematic part does. We checked it with ten mismatch samples at tt and 110 C, on the project as committed in 0145d5e and on a copy of it with XPB and XNB at the 0.25 uA sizes above (`signoff sim signoff/spordel.toml offset20 --corner tt --samples 10 --at temp=110 -j 2`, schematic, the same seeds in both).
+
+| Iq per unit | Mean | Sigma | Mean minus 3 sigma |
+|---|---|---|---|
+| 0.25 uA | -0.259 uA | 0.285 uA | -1.11 uA |
+| 0.5 uA | -0.423 uA | 0.509 uA | -1.95 uA |
+
+With the same seeds the sigma falls to 0.56 of its value at 0.5 uA and the mean to 0.61. Ten samples are too few for the row, but the ratio is clear. Halving Iq removes about 40 % of the offset and still leaves the row above 1 uA, so it does not replace the sizing work on the input inverter and inv1. It is worth weighing together with that work, at the cost in 20 uA delay shown above.
+
+## Headroom at ss_cold
+
+At ss_cold the loop is open at every non-zero point in both ranges for every Iq swept. GN rests 37 mV under VDD at 0.5 uA, where the battery sources need about 80 mV. A smaller Iq gives back 10 mV to 15 mV per halving, which is not enough. This is case DR3 of the design review of the architecture, still open, and it needs more headroom for the followers than Iq alone can give.
