@@ -93,7 +93,7 @@ Second review
    * - SR2
      - EN rises with a small negative input (-1 uA on the 20 uA range). The loop starts with X high and the overshoot at X could cross inv1's trip and pulse GATE high.
      - medium
-     - EN now rises at -FS/20 and -FS in the function bench, and any GATE pulse there counts as an error. No pulse appeared at the typical corner, so no delayed enable was added.
+     - EN now rises at -FS/20 and -FS in the function bench, and any GATE pulse there counts as an error. No pulse appeared at any of the five corners in either range, so no delayed enable was added.
      - function_typical and function, both ranges
    * - SR3
      - 200 uA range. A slow crossing spanning only +-0.75 uA never reaches a trip point offset by up to 2 uA, so a chain that never trips passes the chatter test.
