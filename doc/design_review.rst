@@ -40,7 +40,7 @@ First review
    * - DR5
      - Follower gm grows with input current, so the IN pole crosses the inverter pole inside the input range and peaking reaches 5 to 8 dB away from zero input.
      - medium
-     - The loop bench sweeps DC input from -1.8 FS to +1.8 FS and the bench's 50 fF and 10 uS count in the second pole. The first cut peaked by 5 to 7 dB. Capacitors from X to GN, X to GP and X to IN bring it under 1 dB wherever the loop is closed, in both ranges, without a RANGE-switched part.
+     - The loop bench sweeps DC input from -1.8 FS to +1.8 FS and the bench's 50 fF and 10 uS count in the second pole. The first cut peaked by 5 to 7 dB in the loop bench (schematic). Capacitors from X to GN, X to GP and X to IN bring it under 1 dB wherever the loop is closed, in both ranges, without a RANGE-switched part (schematic, figures in the input loop note).
      - loop_peaking at every corner, both ranges
    * - DR6
      - VDDH up while VDD is 0, or a VDD brown-out with GATE high. The latch settles by mismatch and GATE can sit at VDDH.
@@ -50,7 +50,7 @@ First review
    * - DR7
      - Slow crossing at 1 nA/ns or slower. About 3 nA rms of input noise gives several GATE pulses per crossing, and no noiseless bench shows it.
      - high
-     - Hysteresis current of about ten times the rms input noise, scaled by RANGE. The function bench adds a seeded noise current to its slow crossing. The noise bench gives up to 22 nA rms on the 20 uA range, not 3 nA, so the current is 200 nA each way (1.4 uA on the 200 uA range), and it is steered by A restored to full swing.
+     - Hysteresis current of about ten times the rms input noise, scaled by RANGE. The function bench adds a seeded noise current to its slow crossing. The noise bench gives up to 22 nA rms on the 20 uA range (schematic, figures in the hysteresis note), not 3 nA, so the current is 200 nA each way (1.4 uA on the 200 uA range), and it is steered by A restored to full swing.
      - function at every corner, offset20
    * - DR8
      - offset_20u with a design exactly on budget fails for about one seed set in six.
@@ -93,7 +93,7 @@ Second review
    * - SR2
      - EN rises with a small negative input (-1 uA on the 20 uA range). The loop starts with X high and the overshoot at X could cross inv1's trip and pulse GATE high.
      - medium
-     - EN now rises at -FS/20 and -FS in the function bench, and any GATE pulse there counts as an error. No pulse appeared at any of the five corners in either range, so no delayed enable was added.
+     - EN now rises at -FS/20 and -FS in the function bench, and any GATE pulse there counts as an error. No pulse appeared at any of the five corners in either range in the sign-off run (schematic), so no delayed enable was added.
      - function_typical and function, both ranges
    * - SR3
      - 200 uA range. A slow crossing spanning only +-0.75 uA never reaches a trip point offset by up to 2 uA, so a chain that never trips passes the chatter test.

@@ -21,21 +21,11 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT))
 from model import meter  # noqa: E402
 
-# KIT
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
-MODELS = KIT / "models"
-OSDI = KIT / "osdi"
+from kit import MODELS, OSDI, corners  # noqa: E402
 
 # CORNERS
 # As locked in the limits file. Passives follow the process (slow takes wcs, fast bcs).
-CORNERS = {
-    "tt": {"process": "tt", "passives": "typ", "temp": 27, "vdd": 1.2, "vddh": 3.3},
-    "ss_cold": {"process": "ss", "passives": "wcs", "temp": -20, "vdd": 1.08, "vddh": 3.6},
-    "ss_hot": {"process": "ss", "passives": "wcs", "temp": 110, "vdd": 1.08, "vddh": 3.0},
-    "ff_cold": {"process": "ff", "passives": "bcs", "temp": -20, "vdd": 1.32, "vddh": 3.6},
-    "ff_hot": {"process": "ff", "passives": "bcs", "temp": 110, "vdd": 1.32, "vddh": 3.6},
-}
+CORNERS = corners()
 DELAY_CORNERS = tuple(CORNERS)
 LOOP_CORNERS = tuple(CORNERS)
 OFFSET_TEMPS = (-20, 27, 110)  # typical models, no mismatch

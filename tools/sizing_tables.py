@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -11,19 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-# KIT
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
-MODELS = KIT / "models"
-OSDI = KIT / "osdi"
+from kit import MODELS, OSDI, corners
 
 # CORNERS
-CORNERS = {
-    "tt": {"section": "tt", "temp": 27.0, "vdd": 1.20, "vddh": 3.3},
-    "ss_cold": {"section": "ss", "temp": -20.0, "vdd": 1.08, "vddh": 3.6},
-    "ss_hot": {"section": "ss", "temp": 110.0, "vdd": 1.08, "vddh": 3.0},
-    "ff_hot": {"section": "ff", "temp": 110.0, "vdd": 1.32, "vddh": 3.6},
-}
+CORNERS = corners()
 GMID_CORNERS = ["tt", "ss_cold", "ff_hot"]
 DELAY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
@@ -90,7 +80,7 @@ def gmid_deck(device, corner, data_file):
     setting = CORNERS[corner]
     sign = 1.0 if device.polarity == "n" else -1.0
     lines = [f"gmid {device.name} {corner}"]
-    lines += model_lines(setting["section"])
+    lines += model_lines(setting["process"])
     lines.append(f".temp {setting['temp']:g}")
     lines.append("vg g 0 0")
 
@@ -129,7 +119,7 @@ def delay_deck(kind, corner):
     t2 = DELAY_TIMES_NS["second_edge"] * 1e-9
 
     lines = [f"delay {kind} inverter {corner}"]
-    lines += model_lines(setting["section"])
+    lines += model_lines(setting["process"])
     lines.append(f".temp {setting['temp']:g}")
     lines += [
         ".subckt inverter in out vp vn",
@@ -289,7 +279,7 @@ def write_gmid_csv(path, device, corner, length, table, vth, gm_error):
     setting = CORNERS[corner]
     polarity = "PMOS magnitudes (VSG, VSD, |ID|)" if device.polarity == "p" else "NMOS"
     header = [
-        f"# {device.name} W={WIDTH_UM:g}u L={length:g}u ng=1, {corner} (mos_{setting['section']}, {setting['temp']:g} C)",
+        f"# {device.name} W={WIDTH_UM:g}u L={length:g}u ng=1, {corner} (mos_{setting['process']}, {setting['temp']:g} C)",
         f"# DC sweep of VGS in {VGS_STEP * 1e3:g} mV steps at VDS={device.vds:g} V, body at source, {polarity}",
         "# gm, gds and gate capacitance from the PSP operating point, ft = gm/(2 pi (cgg + cgsol + cgdol))",
         f"# vth is the constant-current threshold at ID = 100 nA x W/L ({VTH_CURRENT / length * 1e9:.4g} nA/um here)",

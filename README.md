@@ -90,5 +90,5 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`. On a fresh
 | `bench/` | ngspice testbenches, one per figure, with the common chain in `chain.spice`. |
 | `model/meter.py` | Delay, duty, offset and function meters used by the benches, with tests in `tests/`. |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list. |
-| `tools/` | gm/ID table builder and the quiescent-current sweep. |
+| `tools/` | gm/ID table builder, the quiescent-current sweep and the plots, with the kit paths and locked corners they share in `kit.py`. |
 | `doc/` | Design review table and design notes. |

@@ -43,7 +43,7 @@ The noise is four to seven times the 3 nA that the design review assumed, mostly
 
 ## Hysteresis current
 
-The current was measured as the drain current of XPH1 plus XPH2 with the input at +0.1 FS (sourcing) and of XNH1 plus XNH2 at -0.1 FS (sinking), from the operating point of the same netlist.
+The first equal sizing gave 100 nA at tt on the 20 uA range and 1 uA on the 200 uA range. Its current was measured as the drain current of XPH1 plus XPH2 with the input at +0.1 FS (sourcing) and of XNH1 plus XNH2 at -0.1 FS (sinking), from an operating point of the loop bench's netlist at each corner (schematic).
 
 | Corner | 20 uA range, source / sink | Ratio to in_rms_na | 200 uA range, source / sink | Ratio to in_rms_na |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ The current was measured as the drain current of XPH1 plus XPH2 with the input a
 
 The ratio takes the smaller side, because that side sets how far the input must cross back. The band between the two trip points is twice the current, so even the worst ratio of 5.1 leaves a band of ten times the rms noise.
 
-We keep the rule of ten times the rms noise on each side at every corner. The worst corner is ff_hot in both ranges, so the current was raised to 200 nA at tt on the 20 uA range and 1.4 uA in all on the 200 uA range (XPH1, XNH1, XPH2 and XNH2 in cc_bias, lengths set on the operating point so that source and sink are equal at tt). The operating point of the same netlist then gives the following currents (source / sink, the 200 uA range as the sum of both parts).
+We keep the rule of ten times the rms noise on each side at every corner. The worst corner is ff_hot in both ranges, so the current was raised to 200 nA at tt on the 20 uA range and 1.4 uA in all on the 200 uA range (XPH1, XNH1, XPH2 and XNH2 in cc_bias, lengths set on the operating point so that source and sink are equal at tt). An operating point of the function bench's netlist at each corner, with EN high and the input held at +5 uA and then -5 uA on the 200 uA range, gives the following drain currents of the switches (schematic, source / sink, the 200 uA range as the sum of both parts).
 
 | Corner | 20 uA range | 200 uA range |
 |---|---|---|
