@@ -80,7 +80,7 @@ On a fresh machine with the tools above, two commands do all the set-up and the 
 
 `make sim BENCH=delay20 CORNER=ss_cold` runs one bench at one corner. `make tables` writes the gm/ID and delay tables under `build/tables`, and `make iq-sweep` repeats the follower quiescent-current sweep.
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. On a fresh clone with an empty HOME it took 15 minutes (911 s wall) on 8 cores, of which the sign-off run took 837 s for its benches and 68 s for the planted fault.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. On a fresh clone with an empty HOME it took 15 to 17 minutes on 8 cores in two runs (911 s and 1021 s wall), of which the sign-off run took 837 s and 938 s for its benches and about 70 s for the planted fault.
 
 ## Files
 
