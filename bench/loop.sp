@@ -30,6 +30,7 @@ let open = 0
 let open_in_range = 0
 let gn_margin = 0
 let gp_margin = 0
+let rest_mv = -1
 let rest = 0
 let gn = 0
 let gp = 0
@@ -75,6 +76,7 @@ while k < points
   if fractions[k] = 0
     let gn_margin = 1000*(supply - gn)
     let gp_margin = 1000*gp
+    let rest_mv = 1000*abs(rest - supply/2)
   end
 
   * CLOSED LOOP RESPONSE
@@ -155,6 +157,9 @@ if valid > 0 and k = points
   echo "open_points = $&open"
   echo "gn_margin_mv = $&gn_margin"
   echo "gp_margin_mv = $&gp_margin"
+  if rest_mv >= 0
+    echo "rest_mv = $&rest_mv"
+  end
 end
 .endc
 .end

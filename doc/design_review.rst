@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. The last four came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth concerns a part that is not built yet.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth concerns a part that is not built yet. The last four came from the review of a proposed change to the input stage, which was rejected.
 
 Every covering bench is a deck in ``bench/`` and runs in ``signoff run signoff/spordel.toml``. A bench that covers a fault runs whether its row is met or not, and unmet rows stand in the pending list.
 
@@ -105,3 +105,40 @@ Second review
      - medium
      - Every channel repeats the complete cc_core, cc_bias included, with its own IBIAS, EN and RANGE. The second channel is not built yet.
      - pending until the second channel is built
+
+Review of the headroom change
+-----------------------------
+
+The first cut left the follower loop open within full scale at ss_cold and ss_hot (DR3). The change put the NMOS battery source on VDDH so that GN could rise above VDD, made the NMOS followers sg13_hv devices or sg13_lv devices in an isolated p-well, and raised the input inverter's trip to about 0.7 VDD. The reviewer had the specification, the plan and the first-cut netlists, and worked by hand calculation and one single-device sweep. Every finding held, and the change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - DR12
+     - ss_cold, 1.08 V. With the trip at 0.76 V the input inverter's PMOS (6 um by 0.2 um) has 0.32 V of VSG and carries about 18 nA, 1/570 of its current at VDD/2. Either the PMOS on IN grows by hundreds of microns or inv1 and inv2 slow to hundreds of ns.
+     - high
+     - Change rejected. The trip stays near VDD/2.
+     - loop bench, which prints the rest of IN at every point and every corner; own row in_rest
+   * - DR13
+     - tt, offset20. IN resting at 0.84 V draws 2.4 uA from the bench's VDD/2 reference through 100 kOhm before any follower conducts, so the trip moves to +2.4 uA and duty20 loses 5 to 7 points at the fast corners.
+     - high
+     - Change rejected. IN rests within 50 mV of VDD/2, as the offset budget needs.
+     - own row in_rest (loop bench, every corner, both ranges), offset_20u, duty_20u
+   * - DR14
+     - Drawn core, 20 uA range. An isolated p-well under the ten NMOS units adds about 75 fF on IN at ss_cold, and the kit's extraction carries no well capacitance, so no extracted bench would show it.
+     - medium
+     - Any isolated-well variant carries the well as an estimated load on IN.
+     - third attempt at the slow-corner loop (input loop note), run by ``make loop-attempts`` on a copy
+   * - DR15
+     - VDD up with VDDH low, -FS on the 200 uA range. With GN fed from VDDH no NMOS follower conducts, IN is pulled 0.4 V to 0.5 V below VSS through junctions, and thin-oxide gates on IN see 1.7 V to 1.8 V.
+     - medium
+     - Change rejected. The core takes nothing from VDDH.
+     - powerup, whose VDD-first sequence holds VDDH at 0, every corner
+
+With both follower gates inside the core rails, full scale at 20 uA per unit needs about 1.46 V of supply against 1.08 V. The loop is therefore closed near zero input only at the slow corners, and the loop_peaking row stays pending there with its attempts named. The duty and function rows at both slow corners judge the recovery from the clamp.

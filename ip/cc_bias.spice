@@ -6,13 +6,19 @@ XPEN ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u        ; local EN inverter, driv
 XNEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * REFERENCE
-XNREF IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ; 1 uA/um at L 1u, VGS near 0.45 V at tt, keeps 10 uA in saturation
-XNPASS VBN EN IBIAS VSS sg13_lv_nmos w=1u l=0.13u      ; passes the reference gate to every NMOS mirror while enabled
+* Every NMOS mirror is built from one unit of 2 um by 1 um per finger. The lv NMOS current per micron at
+* L = 1 um rises by a third from 1 um to 10 um fingers, so mirrors with unequal fingers do not copy.
+XNCAS IBIAS IBIAS REF VSS sg13_lv_nmos w=20u l=1u ng=10 ; IBIAS one VGS above REF, gate of the PMOS line cascode
+XNREF REF REF VSS VSS sg13_lv_nmos w=20u l=1u ng=10    ; ten units at 1 uA, weak inversion
+XNPASS VBN EN REF VSS sg13_lv_nmos w=1u l=0.13u        ; passes the reference gate to every NMOS mirror while enabled
 XNPARK VBN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; parks VBN at VSS when disabled
 
 * PMOS LINE
-XNPREF PREF VBN VSS VSS sg13_lv_nmos w=2u l=1u         ; 2 uA, a fifth of the reference
-XPREF PREF PREF VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2  ; weak inversion so the battery sources saturate at about 80 mV
+* In weak inversion the lv NMOS current rises by about a third from 0.3 V to 0.8 V of VDS, which
+* unbalanced the two battery sources by 0.55 uA. XNPC holds XNPREF at the VDS of XNREF and XNB.
+XNPREF PC VBN VSS VSS sg13_lv_nmos w=2u l=1u           ; one unit, 1 uA
+XNPC PREF IBIAS PC VSS sg13_lv_nmos w=2u l=1u          ; same density as XNCAS, so PC sits at REF
+XPREF PREF PREF VDD VDD sg13_lv_pmos w=4u l=0.5u       ; weak inversion so the battery sources saturate at about 80 mV
 XPPASS VBP ENB PREF VDD sg13_lv_pmos w=1u l=0.13u      ; passes the PMOS gate line while enabled
 XPPARK VBP EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u      ; parks VBP at VDD when disabled
 
@@ -29,7 +35,7 @@ XNA2 AH AB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPH1 HP1 VBP VDD VDD sg13_lv_pmos w=0.6u l=0.4u        ; 200 nA at tt, ten times the input noise of 22 nA rms at ff_hot, equal to XNH1
 XPS1 IN AH HP1 VDD sg13_lv_pmos w=0.3u l=0.13u          ; sources into IN while GATE is high
 XNS1 IN AH HN1 VSS sg13_lv_nmos w=0.3u l=0.13u          ; sinks from IN while GATE is low
-XNH1 HN1 VBN VSS VSS sg13_lv_nmos w=0.3u l=2.15u       ; 200 nA at tt, 1/50 of the reference. Lengths set on the operating point, narrow devices do not scale by W/L
+XNH1 HN1 VBN VSS VSS sg13_lv_nmos w=0.3u l=1u         ; 190 nA at tt, equal to XPH1 within 7 nA from -20 C to 110 C. Narrow devices do not scale by W/L
 
 * HYSTERESIS, 200 UA RANGE EXTRA
 XPRB RANGEB RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; local RANGE inverter
@@ -39,5 +45,5 @@ XPR2 HP3 RANGEB HP2 VDD sg13_lv_pmos w=0.3u l=0.13u
 XPS2 IN AH HP3 VDD sg13_lv_pmos w=0.3u l=0.13u
 XNS2 IN AH HN3 VSS sg13_lv_nmos w=0.3u l=0.13u
 XNR2 HN3 RANGE HN2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XNH2 HN2 VBN VSS VSS sg13_lv_nmos w=1.4u l=1u          ; 1.2 uA at tt
+XNH2 HN2 VBN VSS VSS sg13_lv_nmos w=1.8u l=0.7u        ; 1.1 uA at tt, sink and source equal within 0.15 uA from -20 C to 110 C
 .ends cc_bias

@@ -8,11 +8,12 @@ XNI X IN MI VSS sg13_lv_nmos w=2u l=0.2u ng=2
 XNIE MI EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 
 * BATTERY SOURCES
-XPB GN VBP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2       ; copy of PREF, 2 uA
-XNB GP VBN VSS VSS sg13_lv_nmos w=2u l=1u              ; 2 uA from the reference
+XPB GN VBP VDD VDD sg13_lv_pmos w=4u l=0.5u           ; copy of XPREF, 1 uA
+XNB GP VBN VSS VSS sg13_lv_nmos w=2u l=1u              ; one unit of the reference, 1 uA
 
 * BATTERY REPLICAS
-* Four copies of one follower unit at four times Iq set GN and GP one follower VGS off X.
+* Four copies of one follower unit at four times Iq set GN and GP one follower VGS off X. Iq is 0.25 uA,
+* where the offset is about half its value at 0.5 uA and the 20 uA delay is within 0.15 ns of its best.
 XRN1 GN GN X VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XRN2 GN GN X VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XRN3 GN GN X VSS sg13_lv_nmos w=2u l=0.13u ng=2
