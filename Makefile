@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: setup function sim tables pytest signoff test iq-sweep plots
+.PHONY: setup function sim tables pytest signoff test iq-sweep loop-attempts plots
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -22,6 +22,10 @@ tables: setup
 
 iq-sweep: setup
 	$(PYTHON) tools/iq_sweep.py
+
+loop-attempts: setup
+	$(PYTHON) tools/loop_attempts.py
+	$(PYTHON) tools/loop_attempts.py --rows
 
 plots: setup
 	$(PYTHON) tools/plots.py

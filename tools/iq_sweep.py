@@ -198,22 +198,34 @@ def loop_body(bench, range200, fraction, start, a_high):
 
 
 # RUNS
-def simulate(run, deck):
-    run.folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("wave.txt", "op.txt", "ac.txt", "run.log"):
-        (run.folder / stale).unlink(missing_ok=True)
-    (run.folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run.folder.parent.parent))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run.folder, capture_output=True, text=True,
+def write_init(folder):
+    """The .spiceinit that run_deck finds two levels above each run folder."""
+    osdi = [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *osdi]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+def run_deck(folder, deck, outputs=("wave.txt", "op.txt", "ac.txt")):
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (*outputs, "run.log"):
+        (folder / stale).unlink(missing_ok=True)
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parent.parent))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env=environment)
     log = result.stdout + result.stderr
-    (run.folder / "run.log").write_text(log)
+    (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise SweepError(f"ngspice exited with {result.returncode}")
     found = FAILURE.search(log)
     if found:
         error = OperatingPointError if found.group(0).lower() == "transient op" else SweepError
         raise error(f"ngspice log: {found.group(0).strip()}")
+
+
+def simulate(run, deck):
+    run_deck(run.folder, deck)
 
 
 def measure(kind, wave):
@@ -506,18 +518,23 @@ def table(rows, failed):
 
 
 # MAIN
+def missing_tools(commands=("ngspice",)):
+    problems = [f"kit file {path} not found" for path in (MODELS / "cornerMOSlv.lib", OSDI / "psp103.osdi")
+                if not path.exists()]
+    problems += [f"{command} not found" for command in commands if shutil.which(command) is None]
+    return problems
+
+
 def main():
     parser = argparse.ArgumentParser(description="Sweep the follower quiescent current against delay, offset and loop peaking.")
     parser.add_argument("--out", default=ROOT / "build" / "iq_sweep", type=Path)
     parser.add_argument("--jobs", default=2, type=int, choices=(1, 2))
     arguments = parser.parse_args()
 
-    for required in (MODELS / "cornerMOSlv.lib", OSDI / "psp103.osdi"):
-        if not required.exists():
-            print(f"error: kit file {required} not found", file=sys.stderr)
-            return 1
-    if shutil.which("ngspice") is None:
-        print("error: ngspice not found", file=sys.stderr)
+    problems = missing_tools()
+    for problem in problems:
+        print(f"error: {problem}", file=sys.stderr)
+    if problems:
         return 1
     try:
         sources = read_sources()
@@ -529,11 +546,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     for stale in ("iq_sweep.csv", "points.csv", "table.txt", "sources.txt"):
         (out / stale).unlink(missing_ok=True)
-    osdi = [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *osdi]
     for iq in IQ_UA:
-        (out / f"{iq:g}").mkdir(exist_ok=True)
-        (out / f"{iq:g}" / ".spiceinit").write_text("\n".join(init) + "\n")
+        write_init(out / f"{iq:g}")
     write_sources(out / "sources.txt", sources)
 
     runs = plan(out, sources)
