@@ -253,6 +253,7 @@ POINT = re.compile(r"^loop point: input (?P<input>\S+) uA, .*?loop gain (?P<gain
 
 
 def signoff_sim(project, out, benches, options):
+    # The copies change the schematics only, so the drawn core must not stand in for them.
     command = ["signoff", "sim", CONFIG, *benches, "--schematic", *options, "-j", "2", "--out", str(out)]
     result = subprocess.run(command, cwd=project, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
