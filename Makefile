@@ -1,13 +1,16 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: setup function sim tables pytest signoff test iq-sweep loop-attempts plots
+.PHONY: setup function sim tables pytest layout layout-png signoff test iq-sweep loop-attempts plots
 
+# The layout script needs the kit's PCells, which run only in the klayout module of $(PYTHON_EXE).
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	$(PYTHON_EXE) -m pip install --no-cache-dir --quiet $$(grep -i '^gdstk' requirements.txt)
 
 # MAIN JOB
 function: setup
@@ -30,11 +33,18 @@ loop-attempts: setup
 plots: setup
 	$(PYTHON) tools/plots.py
 
+# LAYOUT
+layout: setup
+	$(PYTHON_EXE) layout/cc_core.py --out build/gds/cc_core.gds
+
+layout-png: setup
+	$(PYTHON_EXE) layout/cc_core.py --out build/gds/cc_core.gds --png doc/img/cc_core_layout.png
+
 # TESTS
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \

@@ -7,11 +7,4 @@ XINV1 X EN X1 VDD VSS cc_inv
 XINV2A X1 EN A VDD VSS cc_inv
 XINV2B X1 EN A VDD VSS cc_inv
 
-* WIRE LOADS
-* Estimates for the schematic, dropped once the core is drawn.
-XWIN IN VSS cparasitic c=8f
-XWX X VSS cparasitic c=3f
-XWGN GN VSS cparasitic c=3f
-XWGP GP VSS cparasitic c=3f
-XWA A VSS cparasitic c=5f
 .ends cc_core

@@ -1,0 +1,41 @@
+Spordel core delay, 20 uA range, level-shifter input inverter on A
+.include ../ip/cc_bias.spice
+.include ../ip/cc_input.spice
+.include ../ip/cc_pushpull.spice
+.include ../ip/cc_inv.spice
+.include ../ip/cc_core.spice
+.option method=gear reltol=1e-4
+
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+
+* PIN DRIVERS
+VRANGE range_drive 0 0
+RRANGE range_drive range 1k
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
+
+* SOURCE NETWORK
+VREF ref 0 {vdd/2}
+VMEAS in_source in 0
+RSOURCE in ref 100k
+CSOURCE in ref 50f
+IIN ref in_source pwl(0 -1u 300n -1u 301n 1u 500n 1u 501n -1u
++ 700n -1u 701n 1u 900n 1u 901n -1u 1100n -1u)
+
+* CORE AND LOAD
+XDUT in range en ibias a vdd 0 cc_core
+XLOADP a_n a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; input inverter of ls_hv
+XLOADN a_n a 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+* A falls when the input turns positive, so the delay meter gets its complement.
+.control
+save i(vmeas) v(a) v(vdd)
+tran 0.02n 1100n
+let a_bar = v(vdd) - v(a)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt i(vmeas) a_bar v(vdd)
+.endc
+.end
