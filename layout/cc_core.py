@@ -23,7 +23,7 @@ SIZES = {
     "inv_pe": ("pmos", 0.3, 0.13, 1),         # XP2
     "inv_n": ("nmos", 1.0, 0.2, 1),           # XN1
     "inv_ne": ("nmos", 3.0, 0.13, 1),         # XN2
-    "battery_p": ("pmos", 8.0, 0.5, 2),       # XPB
+    "battery_p": ("pmos", 4.0, 0.5, 1),       # XPB
     "battery_n": ("nmos", 2.0, 1.0, 1),       # XNB
     "disable_gn": ("nmos", 0.3, 0.13, 1),     # XNGN
     "disable_gp": ("pmos", 0.3, 0.13, 1),     # XPGP
@@ -36,11 +36,11 @@ SIZES = {
     "range_pop": ("pmos", 0.3, 0.13, 1),      # XPOP
     "enable_p": ("pmos", 0.6, 0.13, 1),       # XPEN
     "enable_n": ("nmos", 0.3, 0.13, 1),       # XNEN
-    "reference_n": ("nmos", 10.0, 1.0, 2),    # XNREF
+    "reference_n": ("nmos", 20.0, 1.0, 10),   # XNCAS, XNREF
     "pass_n": ("nmos", 1.0, 0.13, 1),         # XNPASS
     "park_n": ("nmos", 0.3, 0.13, 1),         # XNPARK
-    "pline_n": ("nmos", 2.0, 1.0, 1),         # XNPREF
-    "reference_p": ("pmos", 8.0, 0.5, 2),     # XPREF
+    "pline_n": ("nmos", 2.0, 1.0, 1),         # XNPREF, XNPC
+    "reference_p": ("pmos", 4.0, 0.5, 1),     # XPREF
     "pass_p": ("pmos", 1.0, 0.13, 1),         # XPPASS
     "park_p": ("pmos", 0.3, 0.13, 1),         # XPPARK
     "restore1_p": ("pmos", 2.0, 0.13, 1),     # XPA1
@@ -48,9 +48,9 @@ SIZES = {
     "restore2_p": ("pmos", 0.6, 0.13, 1),     # XPA2
     "restore2_n": ("nmos", 0.3, 0.13, 1),     # XNA2
     "hyst1_p": ("pmos", 0.6, 0.4, 1),         # XPH1
-    "hyst1_n": ("nmos", 0.3, 2.15, 1),        # XNH1
+    "hyst1_n": ("nmos", 0.3, 1.0, 1),         # XNH1
     "hyst2_p": ("pmos", 5.4, 0.67, 1),        # XPH2
-    "hyst2_n": ("nmos", 1.4, 1.0, 1),         # XNH2
+    "hyst2_n": ("nmos", 1.8, 0.7, 1),         # XNH2
     "steer_p": ("pmos", 0.3, 0.13, 1),        # XPS1, XPS2, XPR2
     "steer_n": ("nmos", 0.3, 0.13, 1),        # XNS1, XNS2, XNR2
     "brange_p": ("pmos", 0.6, 0.13, 1),       # XPRB
@@ -115,9 +115,11 @@ REPLICA_P = [
 
 BIAS_N = [
     ("xbias_xnpark", "park_n", "VBN", "ENB", "VSS"),
-    ("xbias_xnpass", "pass_n", "VBN", "EN", "IBIAS"),
-    ("xbias_xnpref", "pline_n", "PREF", "VBN", "VSS"),
-    ("xbias_xnref", "reference_n", "IBIAS", "IBIAS", "VSS"),
+    ("xbias_xnpass", "pass_n", "VBN", "EN", "REF"),
+    ("xbias_xnpc", "pline_n", "PREF", "IBIAS", "PC"),
+    ("xbias_xnpref", "pline_n", "PC", "VBN", "VSS"),
+    ("xbias_xncas", "reference_n", "IBIAS", "IBIAS", "REF"),
+    ("xbias_xnref", "reference_n", "REF", "REF", "VSS"),
     ("xinput_xnb", "battery_n", "GP", "VBN", "VSS"),
     ("xinput_xngn", "disable_gn", "GN", "ENB", "VSS"),
     ("xbias_xnen", "enable_n", "ENB", "EN", "VSS"),
@@ -195,7 +197,7 @@ ROWS = [
     ("follower_p", "p", True, "IN", FOLLOWER_P, [["IN"], ["GPU"], ["VSS"], ["GP"], []], 0.0),
     ("replica_p", "p", True, "X", REPLICA_P, [["GP"], ["X"]], 0.3),
     ("bias_n", "n", False, "VSS", BIAS_N,
-     [["NRB"], ["IBIAS"], ["VBN"], ["PREF"], ["RB"], ["RON"], ["RANGE"], ["GPU"], ["GNU"], ["ENB"], ["GP"],
+     [["NRB"], ["IBIAS"], ["REF"], ["PC"], ["VBN"], ["PREF"], ["RB"], ["RON"], ["RANGE"], ["GPU"], ["GNU"], ["ENB"], ["GP"],
       ["EN"]], 0.0),
     ("bias_p", "p", True, "VDD", BIAS_P,
      [["VBP"], ["PREF"], ["RB"], ["RON"], ["RANGE"], ["GPU"], ["GNU"], ["ENB"], ["GP"], [], ["GN"]], 0.0),
