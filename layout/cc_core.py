@@ -235,6 +235,12 @@ TOPMETAL1 = (126, 0)
 METAL2_LABEL = (10, 25)
 METAL3_LABEL = (30, 25)
 
+# LATCH-UP AND WIDE METAL
+# Every NMOS row has a substrate tie along its whole rail, so each N+ area lies within one device height of
+# a tie, far inside the 20 um of LU.b. Lines wider than 0.3 um on Metal1 (the rails) and 0.39 um above (the
+# supply trunks and the MIM plates) keep at least 0.22 um and 0.24 um of space, and none reaches the 10 um of
+# width that asks for 0.6 um. The sign-off's DRC runs the kit's deck, which holds both rules.
+
 # GEOMETRY
 # Local row coordinates in um: y = 0 is the bottom of the tallest Activ of the row, every Activ ends at
 # the row height and the gates point to +y.
