@@ -4,8 +4,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= function
 CORNER ?= tt
+CROSSINGS := ss_cold,ss_cold_3v0,ff_hot_low,ff_hot_low_3v0,ss_cold_bcs,ff_cold_wcs
+CROSSINGS_OUT ?= build/crossings
 
-.PHONY: setup function sim tables pytest layout layout-png signoff test iq-sweep loop-attempts plots
+.PHONY: setup function sim tables pytest layout layout-png signoff test iq-sweep loop-attempts plots crossings
 
 # The layout script needs the kit's PCells, which run only in the klayout module of $(PYTHON_EXE).
 setup:
@@ -39,6 +41,12 @@ layout: setup
 
 layout-png: setup
 	$(PYTHON_EXE) layout/cc_core.py --out build/gds/cc_core.gds --png doc/img/cc_core_layout.png
+
+# OUTSIDE CI
+# Each block's shortest bench at the crossings that the specification's ranges allow (doc/notes/crossings.md).
+crossings: setup layout
+	signoff sim crossings/cc_core_crossings.toml core_delay --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/cc_core
+	signoff sim crossings/spordel_crossings.toml delay20 delay200 loop --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/spordel
 
 # TESTS
 pytest: setup
