@@ -46,7 +46,7 @@ layout-png: setup
 # Each block's shortest bench at the crossings that the specification's ranges allow (doc/notes/crossings.md).
 crossings: setup layout
 	signoff sim crossings/cc_core_crossings.toml core_delay --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/cc_core
-	signoff sim crossings/spordel_crossings.toml delay20 delay200 loop --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/spordel
+	signoff sim crossings/spordel_crossings.toml delay20 delay200 loop --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSSINGS_OUT)/spordel
 
 # TESTS
 pytest: setup

@@ -1,6 +1,6 @@
 # Input offset on the 20 uA range
 
-The offset_20u row misses the specification's 1 uA on the schematic. The first whole run (`signoff run signoff/spordel.toml`, 30 mismatch samples at tt) gave these figures.
+The offset_20u row missed the specification's 1 uA in the first cut and is now met with the drawn core (second attempt below). The first whole run (`signoff run signoff/spordel.toml`, 30 mismatch samples at tt) gave these figures.
 
 | Temperature | Mean | Sigma | Mean minus 3 sigma |
 |---|---|---|---|
@@ -25,10 +25,35 @@ inv1 (and therefore inv2, which uses the same cell) was given twice the width an
 
 The change was not kept.
 
-## Current figures
+## Figures after the hysteresis change
 
 With the hysteresis at 200 nA each way, the figure sits at -1.46 uA at 110 C (mean -0.31 uA, sigma 0.39 uA) and -1.38 uA at -20 C (mean -0.23 uA, sigma 0.38 uA). One sample (the first seed) trips near -1.3 uA, outside the old ramp of +-1.5 uA once the hysteresis is added, and gave no figure. The offset bench now ramps over +-3 uA at 6 nA/ns, so every sample is measured and that sample enters the statistic (`signoff sim signoff/spordel.toml offset20`, schematic).
 
-## Next step
+## Second attempt, balanced battery and half the Iq
 
-The mismatch can only come down if the input inverter and inv1 grow together, with equal lengths, and the input inverter then adds capacitance on IN, which has its own budget. A lower follower current would also help, since every millivolt of trip error costs current in proportion to Iq (see the note on the follower quiescent current). Until then the row stands unmet in the pending list with the figure above.
+The cause that the first attempt did not reach was the battery. XPB and XNB were meant to carry the same current and differed by a quarter (see the note on the battery balance), and the difference flowed into X through the input inverter's output resistance, so X rested away from inv1's trip. Every NMOS mirror of cc_bias and the battery is now built from one finger unit, the reference is cascoded, and the battery carries 1 uA, so Iq is 0.25 uA per follower unit. The input inverter and inv1 keep their sizes (L = 0.2 um in both), so they still sit side by side with equal lengths.
+
+Thirty fixed-seed samples per temperature at tt, drawn core extracted (`signoff sim signoff/spordel.toml offset20 --samples 30 -j 3`):
+
+| Temperature | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma |
+|---|---|---|---|---|
+| -20 C | -0.041 uA | 0.158 uA | -0.514 uA | +0.433 uA |
+| 110 C | -0.008 uA | 0.146 uA | -0.446 uA | +0.430 uA |
+
+The row is met at both temperatures, with the worst figure of -0.514 uA under the plan's aim of 0.74 uA. The mean is within the architecture's 0.20 uA budget and the sigma within its 0.18 uA. The stretch row (0.4 uA) is still missed, by the same -0.514 uA.
+
+## Core power beside each attempt
+
+The power bench at tt (+1 uA into IN, VDD current less the 10 uA bias):
+
+| Design | Core power at tt | Run |
+|---|---|---|
+| First cut | 112.8 uW | `signoff sim signoff/spordel.toml power --corner tt` on the first cut as landed, schematic |
+| First attempt, inv1 four times larger | 167.0 uW | the same command on a copy of the first cut with cc_inv's XP1 at 6 um by 0.4 um and XN1 at 2 um by 0.4 um, schematic |
+| Second attempt (now) | 107.7 uW | the same command on the project, with the schematic (`--schematic`) and with the drawn core extracted, which agree to the digit at DC |
+
+Most of the power is crowbar current of the input inverter and inv1 at their trip points. The first attempt grew inv1 and inv2 and their crowbar current with them. The second attempt lowers the follower and battery currents, which were a small part.
+
+## What is left
+
+The stretch row of 0.4 uA would need a lower sigma still. That needs the input inverter and inv1 to grow together, with equal lengths, which adds capacitance on IN and X and crowbar current, as the first attempt showed for inv1 alone. The 1 uA row does not need it, so it was not tried.
