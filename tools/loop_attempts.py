@@ -330,7 +330,8 @@ def run_loop(project, folder, result):
 
 
 def run_delay(project, folder, result):
-    found = summaries(signoff_sim(project, folder / "delay", ["delay20", "delay200"], ["--corner", TYPICAL]))
+    found = summaries(signoff_sim(project, folder / "delay", ["delay20", "delay200"],
+                                   ["--corner", TYPICAL, "--samples", "0"]))
     for bench in ("delay20", "delay200"):
         figures = found.get((bench, TYPICAL))
         if not isinstance(figures, dict) or "delay_ns" not in figures:
