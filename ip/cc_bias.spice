@@ -32,18 +32,18 @@ XPA2 AH AB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNA2 AH AB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * HYSTERESIS, 20 UA RANGE
-XPH1 HP1 VBP VDD VDD sg13_lv_pmos w=0.6u l=0.4u        ; 200 nA at tt, ten times the input noise of 22 nA rms at ff_hot, equal to XNH1
-XPS1 IN AH HP1 VDD sg13_lv_pmos w=0.3u l=0.13u          ; sources into IN while GATE is high
-XNS1 IN AH HN1 VSS sg13_lv_nmos w=0.3u l=0.13u          ; sinks from IN while GATE is low
-XNH1 HN1 VBN VSS VSS sg13_lv_nmos w=0.3u l=1u         ; 190 nA at tt, equal to XPH1 within 7 nA from -20 C to 110 C. Narrow devices do not scale by W/L
+XPS1 HP1 AH VDD VDD sg13_lv_pmos w=0.3u l=0.13u         ; sources into IN while GATE is high; on the supply side, so AH does not kick IN
+XPH1 IN VBP HP1 VDD sg13_lv_pmos w=0.6u l=0.4u         ; 200 nA at tt, ten times the input noise of 22 nA rms at ff_hot, equal to XNH1
+XNH1 IN VBN HN1 VSS sg13_lv_nmos w=0.3u l=1u           ; 190 nA at tt, equal to XPH1 within 7 nA from -20 C to 110 C. Narrow devices do not scale by W/L
+XNS1 HN1 AH VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; sinks from IN while GATE is low; on the ground side, so AH does not kick IN
 
 * HYSTERESIS, 200 UA RANGE EXTRA
 XPRB RANGEB RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; local RANGE inverter
 XNRB RANGEB RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPH2 HP2 VBP VDD VDD sg13_lv_pmos w=5.4u l=0.67u       ; 1.2 uA at tt, 1.4 uA in all against 163 nA rms of noise at ff_hot
-XPR2 HP3 RANGEB HP2 VDD sg13_lv_pmos w=0.3u l=0.13u
-XPS2 IN AH HP3 VDD sg13_lv_pmos w=0.3u l=0.13u
-XNS2 IN AH HN3 VSS sg13_lv_nmos w=0.3u l=0.13u
-XNR2 HN3 RANGE HN2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XNH2 HN2 VBN VSS VSS sg13_lv_nmos w=1.8u l=0.7u        ; 1.1 uA at tt, sink and source equal within 0.15 uA from -20 C to 110 C
+XPS2 HP3 AH VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPR2 HP2 RANGEB HP3 VDD sg13_lv_pmos w=0.3u l=0.13u
+XPH2 IN VBP HP2 VDD sg13_lv_pmos w=5.4u l=0.67u        ; 1.2 uA at tt, 1.4 uA in all against 163 nA rms of noise at ff_hot
+XNH2 IN VBN HN2 VSS sg13_lv_nmos w=1.8u l=0.7u         ; 1.1 uA at tt, sink and source equal within 0.15 uA from -20 C to 110 C
+XNR2 HN2 RANGE HN3 VSS sg13_lv_nmos w=0.3u l=0.13u
+XNS2 HN3 AH VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends cc_bias

@@ -144,11 +144,16 @@ BIAS_P = [
     ("xpp_xpsn", "range_psn", "GNU", "RB", "GN"),
 ]
 
-# The input inverter and inv1 sit side by side in both rows, in one orientation.
+# The input inverter and inv1 sit side by side in both rows, in one orientation. The hysteresis switches sit at
+# the left end, beside the restoring inverters, so the lane of AH ends before the lanes of IN, X and the bias
+# lines begin, and no drop of AH crosses them.
 CORE_N = [
     ("xbias_xnrb", "brange_n", "RBB", "RANGE", "VSS"),
     ("xbias_xna2", "restore2_n", "AH", "AB", "VSS"),
     ("xbias_xna1", "restore1_n", "AB", "A", "VSS"),
+    ("xbias_xns1", "steer_n", "HN1", "AH", "VSS"),
+    ("xbias_xns2", "steer_n", "HN3", "AH", "VSS"),
+    ("xbias_xnr2", "steer_n", "HN2", "RANGE", "HN3"),
     ("xinv2b_xn2", "inv_ne", "M2B", "EN", "VSS"),
     ("xinv2b_xn1", "inv_n", "A", "X1", "M2B"),
     ("xinv2a_xn2", "inv_ne", "M2A", "EN", "VSS"),
@@ -158,17 +163,17 @@ CORE_N = [
     ("xinput_xni", "input_n", "X", "IN", "MI"),
     ("xinput_xnie", "input_ne", "MI", "EN", "VSS"),
     ("xinput_xnin", "disable_in", "IN", "ENB", "VSS"),
-    ("xbias_xns1", "steer_n", "IN", "AH", "HN1"),
-    ("xbias_xnh1", "hyst1_n", "HN1", "VBN", "VSS"),
-    ("xbias_xnh2", "hyst2_n", "HN2", "VBN", "VSS"),
-    ("xbias_xnr2", "steer_n", "HN3", "RANGE", "HN2"),
-    ("xbias_xns2", "steer_n", "IN", "AH", "HN3"),
+    ("xbias_xnh1", "hyst1_n", "IN", "VBN", "HN1"),
+    ("xbias_xnh2", "hyst2_n", "IN", "VBN", "HN2"),
 ]
 
 CORE_P = [
     ("xbias_xprb", "brange_p", "RBB", "RANGE", "VDD"),
     ("xbias_xpa2", "restore2_p", "AH", "AB", "VDD"),
     ("xbias_xpa1", "restore1_p", "AB", "A", "VDD"),
+    ("xbias_xps1", "steer_p", "HP1", "AH", "VDD"),
+    ("xbias_xps2", "steer_p", "HP3", "AH", "VDD"),
+    ("xbias_xpr2", "steer_p", "HP2", "RBB", "HP3"),
     ("xinv2b_xp2", "inv_pe", "A", "EN", "VDD"),
     ("xinv2b_xp1", "inv_p", "A", "X1", "VDD"),
     ("xinv2a_xp2", "inv_pe", "A", "EN", "VDD"),
@@ -177,11 +182,8 @@ CORE_P = [
     ("xinv1_xp1", "inv_p", "X1", "X", "VDD"),
     ("xinput_xpi", "input_p", "X", "IN", "VDD"),
     ("xinput_xpie", "input_pe", "X", "EN", "VDD"),
-    ("xbias_xps1", "steer_p", "IN", "AH", "HP1"),
-    ("xbias_xph1", "hyst1_p", "HP1", "VBP", "VDD"),
-    ("xbias_xph2", "hyst2_p", "HP2", "VBP", "VDD"),
-    ("xbias_xpr2", "steer_p", "HP3", "RBB", "HP2"),
-    ("xbias_xps2", "steer_p", "IN", "AH", "HP3"),
+    ("xbias_xph1", "hyst1_p", "IN", "VBP", "HP1"),
+    ("xbias_xph2", "hyst2_p", "IN", "VBP", "HP2"),
 ]
 
 # name, kind, flipped, rail net, devices, lanes of its half channel from the devices outwards, extra space
@@ -189,10 +191,10 @@ CORE_P = [
 # other, and both rows reach them.
 ROWS = [
     ("core_n", "n", False, "VSS", CORE_N,
-     [["IN"], ["M2B", "M2A", "M1", "MI", "HN1", "HN2", "HN3"], ["A"], ["ENB"], ["X1"], ["EN"], ["AB"], ["VBN"],
+     [["IN"], ["HN3", "M2B", "M2A", "M1", "MI"], ["HN1"], ["HN2"], ["A"], ["ENB"], ["X1"], ["EN"], ["AB"], ["VBN"],
       ["AH"], ["RANGE"], ["RBB"], [], ["X"]], 0.0),
     ("core_p", "p", True, "VDD", CORE_P,
-     [["IN"], ["HP1", "HP2", "HP3"], ["A"], ["VBP"], ["X1"], ["EN"], ["AB"], ["AH"], ["RANGE"], ["RBB"], []], 0.0),
+     [["IN"], ["HP3"], ["HP1"], ["HP2"], ["A"], ["VBP"], ["X1"], ["EN"], ["AB"], ["AH"], ["RANGE"], ["RBB"], []], 0.0),
     ("follower_n", "n", False, "VSS", FOLLOWER_N, [["IN"], ["VSS"], ["VDD"], ["GNU"], ["GN"], [], ["X"]], 0.0),
     ("follower_p", "p", True, "IN", FOLLOWER_P, [["IN"], ["GPU"], ["VSS"], ["GP"], []], 0.0),
     ("replica_p", "p", True, "X", REPLICA_P, [["GP"], ["X"]], 0.3),
