@@ -89,10 +89,10 @@ The capacitors cost delay. At tt the 20 uA delay went from 2.44 ns to 3.59 ns an
 
 At ss_cold and ss_hot the loop opens within full scale, so the bench prints no peaking there and the row fails. The compensation does not change this, because it is a DC matter.
 
-- ss_cold: GN rests 39 mV under VDD and GP 78 mV over VSS at zero input. The battery sources need about 80 mV to stay saturated. The loop is closed only at 0 and +0.1 FS, and GN reaches VDD already at -0.1 FS, where IN falls 15 mV.
+- ss_cold: in the first cut (Iq 0.5 uA) GN rested 39 mV under VDD and GP 78 mV over VSS at zero input; at Iq 0.25 uA with the balanced battery the margins are 65 mV and 73 mV (table below). The battery sources need about 80 mV to stay saturated. The loop is closed only at 0 and +0.1 FS, and GN reaches VDD already at -0.1 FS, where IN falls 15 mV.
 - ss_hot: closed to +-0.2 FS, open at +-FS, with GN at VDD at -FS and GP at VSS at +FS. IN then sits 68 mV under its rest at -FS.
 
-This is the failing case of DR3 of the design review, still open. The comparator still decides the sign, so the delay rows pass at these corners, but over most of the range IN is held by a follower with its gate at the rail rather than by the loop. A fix needs more headroom for the followers (their size, the replica current or Iq), not compensation.
+This is the failing case of DR3 of the design review, still open. The comparator still decides the sign, so the delay rows pass at these corners, but over most of the range IN is held by a follower with its gate at the rail rather than by the loop. A fix needs more headroom for the followers (their size, the replica current or Iq), not compensation. The attempts below try each of these.
 
 ## Recorded attempts at the slow corners
 
