@@ -32,7 +32,8 @@ XLOADN a_n a 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 * A falls when the input turns positive, so the delay meter gets its complement.
 .control
 save i(vmeas) v(a) v(vdd)
-tran 0.02n 1100n
+* The internal step is held to 0.2 ns rather than the print step; the edges still take short steps (note on the bench time step).
+tran 0.02n 1100n 0 0.2n
 let a_bar = v(vdd) - v(a)
 set wr_singlescale
 set wr_vecnames

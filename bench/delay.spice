@@ -7,7 +7,8 @@ IIN ref in_source pwl(0 {-istep} 300n {-istep} 301n {istep} 500n {istep} 501n {-
 
 .control
 save i(vmeas) v(gate) v(vddh)
-tran 0.02n 1100n
+* The internal step is held to 0.2 ns rather than the print step; the edges still take short steps (note on the bench time step).
+tran 0.02n 1100n 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt i(vmeas) v(gate) v(vddh)

@@ -11,7 +11,8 @@ IIN ref in_source pwl(0 {2*(dfrac-1)*fs} 1n {2*dfrac*fs}
 
 .control
 save i(vmeas) v(gate) v(vddh)
-tran 0.05n 2000n
+* The internal step is held to 0.2 ns rather than the print step; the edges still take short steps (note on the bench time step).
+tran 0.05n 2000n 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt i(vmeas) v(gate) v(vddh)

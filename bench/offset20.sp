@@ -12,7 +12,8 @@ IIN ref in_source pwl(0 -3u 200n -3u 1200n 3u 1400n 3u 2400n -3u 2500n -3u)
 
 .control
 save i(vmeas) v(gate) v(vddh)
-tran 0.05n 2500n
+* The internal step is held to 0.2 ns rather than the print step; the edges still take short steps (note on the bench time step).
+tran 0.05n 2500n 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt i(vmeas) v(gate) v(vddh)

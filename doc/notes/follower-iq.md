@@ -1,8 +1,26 @@
 # Follower quiescent current
 
-The source followers in cc_pushpull run class AB at a quiescent current Iq per unit. Iq is set in cc_input by the battery sources XPB and XNB, which carry 2 uA each (copies of PREF and NPREF in cc_bias) into the four replica units of one follower pair. With X resting at IN, every follower unit then carries a quarter of that.
+The source followers in cc_pushpull run class AB at a quiescent current Iq per unit. Iq is set in cc_input by the battery sources XPB and XNB, which carry 1 uA each (copies of PREF and of one finger of the reference in cc_bias) into the four replica units of one follower pair. With X resting at IN, every follower unit then carries a quarter of that, 0.25 uA.
 
-We keep Iq at 0.5 uA per unit. It gives the shortest 20 uA range delay of the sweep at every corner, the loop peaks by less than 1 dB wherever it is closed, and its 200 uA range delay is within 0.2 ns of the fastest point of the sweep at every corner. The cost is offset, which grows with Iq, and the 20 uA offset row is still unmet (see the note "Input offset on the 20 uA range").
+## Iq now 0.25 uA
+
+Iq was halved from 0.5 uA to 0.25 uA together with the balance of the battery currents (see the note on the battery balance), to bring the 20 uA offset under its row. The record of the change:
+
+| Iq per unit | Offset, 30 samples, -20 C / 110 C (mean, sigma, worst of mean +- 3 sigma) | delay20 at tt | delay200 at tt | Core power at tt |
+|---|---|---|---|---|
+| 0.5 uA, first cut | -0.23 uA, 0.38 uA, -1.38 uA / -0.31 uA, 0.39 uA, -1.46 uA (schematic) | 3.81 ns (schematic) | 1.93 ns (schematic) | 112.8 uW (schematic) |
+| 0.25 uA, balanced battery | OFFSET_NOW | 3.80 ns (schematic) | 1.93 ns (schematic) | 107.7 uW (schematic and extracted) |
+
+- The offsets of the first cut are from the note on the input offset; the new ones from `signoff sim signoff/spordel.toml offset20 --samples 30 -j 3` with the drawn core extracted.
+- The delays are from the sweep below (delay20) and the note on the input loop (delay200) for 0.5 uA, and from the drawn copy of the slow-corner loop attempts for 0.25 uA (`python3 tools/loop_attempts.py`, schematic; see the note on the input loop). The 20 uA delay did not grow, because the balanced battery also moved X back onto inv1's trip.
+- The power is from the power bench at tt (see the note on the input offset).
+- Measured Iq at tt and zero input is 0.34 uA per unit, the mean of the two 20 uA range units, from the same attempt run.
+
+Delay at every corner on the extracted core is in the README's results table.
+
+## First sizing
+
+We kept Iq at 0.5 uA per unit in the first cut. It gives the shortest 20 uA range delay of the sweep at every corner, the loop peaks by less than 1 dB wherever it is closed, and its 200 uA range delay is within 0.2 ns of the fastest point of the sweep at every corner. The cost is offset, which grows with Iq, and the 20 uA offset row is still unmet (see the note "Input offset on the 20 uA range").
 
 ## What Iq trades
 
