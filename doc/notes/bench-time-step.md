@@ -15,6 +15,6 @@ The decks now give 0.2 ns as the maximum internal step. ngspice's step control s
 | duty20 duty_error_pts, 10, 50 and 90 % | ff_hot | 0.8714, 0.9375, 0.9361 | 0.8747, 0.9379, 0.9354 | schematic |
 | duty200 duty_error_pts, 10, 50 and 90 % | ff_hot | 0.5181, 0.5172, 0.5035 | 0.5188, 0.5171, 0.5036 | schematic |
 
-The runs: `signoff sim signoff/spordel.toml delay20 delay200 --corner tt,ss_cold --samples 0 --schematic`, `signoff sim signoff/spordel.toml offset20 --samples 3` (the first three of the row's fixed seeds) and `signoff sim signoff/spordel.toml duty20 duty200 --corner ff_hot --schematic`, each on the project and on a copy with the new decks. A delay run now takes about 7 s on the schematic, an offset run about 10 s and a duty run 11 s to 19 s against 34 s to 78 s.
+The runs: `signoff sim signoff/spordel.toml delay20 delay200 --corner tt,ss_cold --samples 0 --schematic`, `signoff sim signoff/spordel.toml offset20 --samples 3` (the first three of the row's fixed seeds) and `signoff sim signoff/spordel.toml duty20 duty200 --corner ff_hot --schematic`, each on the project and on a copy with the new decks. A delay run now takes about 7 s on the schematic, an offset run with the core extracted about 21 s against about 70 s, and a duty run 11 s to 19 s against 34 s to 78 s (all with other runs sharing the machine).
 
 The function and power-up decks already held their step to 0.5 ns, and the core delay deck of the core's own configuration takes the same step as the delay decks.
