@@ -30,8 +30,8 @@ First review
    * - DR3
      - ss_cold, 1.08 V. Two follower gate-source voltages and two saturation voltages do not fit, and the battery collapses to class B.
      - high
-     - Followers in deep weak inversion, PMOS bodies on IN, headroom margins printed. The first cut still falls short: at ss_cold and ss_hot the loop opens inside full scale, which stands in the pending list.
-     - loop (gn_margin_mv, gp_margin_mv) and delay20 at ss_cold
+     - Followers in deep weak inversion, PMOS bodies on IN, headroom margins printed. The design still falls short: at ss_cold and ss_hot the loop opens inside full scale, which stands in the pending list. Three attempts are recorded in the note on the input loop (the Iq sweep, wider units, NMOS bodies on IN), and none closes ss_cold.
+     - loop (gn_margin_mv, gp_margin_mv) and delay20 at ss_cold; function, duty20 and duty200 at ss_cold and ss_hot for the recovery from the clamp; ``make loop-attempts``
    * - DR4
      - ss_cold, 200 uA range. Source-side range switches at mid-rail do not conduct at 1.08 V, and switches wide enough load IN with about 900 fF.
      - high
