@@ -9,7 +9,7 @@ Iq was halved from 0.5 uA to 0.25 uA together with the balance of the battery cu
 | Iq per unit | Offset, 30 samples, -20 C / 110 C (mean, sigma, worst of mean +- 3 sigma) | delay20 at tt | delay200 at tt | Core power at tt |
 |---|---|---|---|---|
 | 0.5 uA, first cut | -0.23 uA, 0.38 uA, -1.38 uA / -0.31 uA, 0.39 uA, -1.46 uA (schematic) | 3.81 ns (schematic) | 1.93 ns (schematic) | 112.8 uW (schematic) |
-| 0.25 uA, balanced battery | OFFSET_NOW | 3.80 ns (schematic) | 1.93 ns (schematic) | 107.7 uW (schematic and extracted) |
+| 0.25 uA, balanced battery | -0.09 uA, 0.13 uA, -0.49 uA / -0.05 uA, 0.12 uA, -0.40 uA (extracted) | 3.80 ns (schematic) | 1.93 ns (schematic) | 107.7 uW (schematic and extracted) |
 
 - The offsets of the first cut are from the note on the input offset; the new ones from `signoff sim signoff/spordel.toml offset20 --samples 30 -j 3` with the drawn core extracted.
 - The delays are from the sweep below (delay20) and the note on the input loop (delay200) for 0.5 uA, and from the drawn copy of the slow-corner loop attempts for 0.25 uA (`python3 tools/loop_attempts.py`, schematic; see the note on the input loop). The 20 uA delay did not grow, because the balanced battery also moved X back onto inv1's trip.

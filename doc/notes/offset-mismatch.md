@@ -33,14 +33,14 @@ With the hysteresis at 200 nA each way, the figure sits at -1.46 uA at 110 C (me
 
 The cause that the first attempt did not reach was the battery. XPB and XNB were meant to carry the same current and differed by a quarter (see the note on the battery balance), and the difference flowed into X through the input inverter's output resistance, so X rested away from inv1's trip. Every NMOS mirror of cc_bias and the battery is now built from one finger unit, the reference is cascoded, and the battery carries 1 uA, so Iq is 0.25 uA per follower unit. The input inverter and inv1 keep their sizes (L = 0.2 um in both), so they still sit side by side with equal lengths.
 
-Thirty fixed-seed samples per temperature at tt, drawn core extracted (`signoff sim signoff/spordel.toml offset20 --samples 30 -j 3`):
+Thirty fixed-seed samples per temperature at tt, drawn core extracted, with the hysteresis switches on the rail side of their sources (see the note on the hysteresis switch kick) and the offset deck's former time step (see the note on the bench time step), from `signoff sim signoff/spordel.toml offset20 --samples 30 -j 3`:
 
 | Temperature | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma |
 |---|---|---|---|---|
-| -20 C | -0.041 uA | 0.158 uA | -0.514 uA | +0.433 uA |
-| 110 C | -0.008 uA | 0.146 uA | -0.446 uA | +0.430 uA |
+| -20 C | -0.091 uA | 0.131 uA | -0.485 uA | +0.303 uA |
+| 110 C | -0.051 uA | 0.118 uA | -0.404 uA | +0.301 uA |
 
-The row is met at both temperatures, with the worst figure of -0.514 uA under the plan's aim of 0.74 uA. The mean is within the architecture's 0.20 uA budget and the sigma within its 0.18 uA. The stretch row (0.4 uA) is still missed, by the same -0.514 uA.
+The row is met at both temperatures, with the worst figure of -0.485 uA under the plan's aim of 0.74 uA. The mean is within the architecture's 0.20 uA budget and the sigma within its 0.18 uA. The same run before the hysteresis switches were moved gave -0.514 uA at -20 C (mean -0.041 uA, sigma 0.158 uA) and -0.446 uA at 110 C. The stretch row (0.4 uA) is still missed, by -0.485 uA at -20 C and -0.404 uA at 110 C.
 
 ## Core power beside each attempt
 
