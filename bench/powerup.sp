@@ -61,9 +61,11 @@ end
 echo "gate_high_after = $&gate_high_after"
 
 * GATE WITH VDD INVALID
-* An event is one interval in which GATE is above 10 % of VDDH while VDD is below 0.7 V.
+* An event is one interval in which GATE is above 10 % of VDDH while VDD is below 0.7 V. GATE must also be above
+* 1 mV: with both supplies at 0, 10 % of VDDH is 0 V, and the nanovolts that the operating point leaves on GATE
+* would count as an event (note on the power-up hold).
 let invalid = v(vdd) lt 0.7
-let high = (v(gate) gt 0.1*v(vddh)) and invalid
+let high = (v(gate) gt 0.1*v(vddh)) and (v(gate) gt 1m) and invalid
 let points = length(high)
 let previous = high[0,points-2]
 let current = high[1,points-1]

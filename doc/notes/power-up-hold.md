@@ -34,3 +34,10 @@ The fix costs static VDDH current, taken from the same testbench runs before and
 | VDD valid, GATE high (iddh_on_ua) | 0.68 uA to 2.29 uA | 1.22 uA to 5.83 uA |
 
 XMycap adds 0.05 ns to the delay at ss_cold (`signoff sim signoff/spordel.toml delay20 --corner ss_cold`, 5.81 ns before and 5.86 ns after on the same core), and the gate edges did not change. The figures after the fix are in the level shifter note.
+
+## Event count at both supplies off
+
+With the drawn core extracted and the hysteresis switches moved, the powerup row counted one event at ss_cold in CI (`signoff run signoff/spordel.toml`, also at ss_cold with VDD at 1.08 V and VDDH at 3.0 V), with gate_worst_v at 38 mV.
+
+- Cause: the event was the first point of the record. With VDD and VDDH both at 0, the operating point (reached only through ngspice's transient fallback) left 1.7 nV on GATE, and 10 % of VDDH is then 0 V, so the bench counted GATE as high. A copy of the run with GATE, VDD and VDDH written out showed no other point with GATE above 10 % of VDDH while VDD was invalid.
+- Fix: the bench also asks GATE to be above 1 mV before it counts it. GATE never exceeds 38 mV at any corner while VDD is below 0.7 V (gate_worst_v, `signoff sim signoff/spordel.toml powerup`, extracted core, all five corners and both supply ends), so the floor only removes the zero-supply point, and every corner then gives 0 events.
