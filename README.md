@@ -31,7 +31,34 @@ The input node drives a CMOS inverter whose output X hangs the gates of a comple
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of 1a9a294 on a clean clone (`make test`, which runs `signoff run` on `signoff/spordel.toml` and `signoff/cc_core.toml`), with the drawn core extracted (capacitance only) in every bench, and ls_hv and drv_hv as schematics with estimated loads on Y and GATE. Each is the worst over the five locked corners, and over both ranges where the row asks for them. The offset rows are 3 sigma about the mean of 30 fixed-seed mismatch samples at tt, at -20 C and 110 C.
+
+| Row | Limit | Worst figure | At | Source | Status |
+|---|---|---|---|---|---|
+| Function, typical corner | 0 wrong periods | 0 | tt, both ranges | extracted | met |
+| Function, every corner | 0 wrong periods | 0 | every corner, both ranges | extracted | met |
+| Delay, 20 uA range, +-1 uA | 15 ns | 7.78 ns | ss_cold | extracted | met |
+| Delay, 20 uA range, stretch | 8 ns | 7.78 ns | ss_cold | extracted | met |
+| Delay, 200 uA range, +-10 uA | 6 ns | 3.84 ns | ss_cold | extracted | met |
+| Gate rise and fall, 10 to 90 %, 3.0 V | 2 ns | 0.56 ns | ss_hot | extracted core, driver schematic | met |
+| Offset, 20 uA range | +-1 uA | -0.485 uA (mean -0.091 uA, sigma 0.131 uA) | tt, -20 C | extracted | met |
+| Offset, stretch | +-0.4 uA | -0.485 uA | tt, -20 C | extracted | missed (stretch row, not binding) |
+| Duty error, 20 uA range | 5 pts | 2.61 pts | ss_cold, 90 % | extracted | met |
+| Duty error, 200 uA range | 2 pts | 1.01 pts | ss_cold, 10 % | extracted | met |
+| Core power, +1 uA in | 300 uW | 107.7 uW | tt | extracted | met |
+| Input loop peaking | 3 dB | 0.69 dB where the loop holds full scale | tt, 20 uA range | extracted | no figure at ss_cold and ss_hot, pending |
+| Model against transistors | 20 % | | | | model not built, pending |
+| Power-up, GATE high with VDD below 0.7 V (own row) | 0 events | 0 | every corner | extracted | met |
+| Power-up at VDD 1.08 V, VDDH 3.0 V and 3.6 V (own row) | 0 events | 0 | every corner | extracted | met |
+| IN with EN low (own row) | 150 mV | 102.6 mV | ss_hot, 200 uA range | extracted | met |
+| VDD current with EN low, bias excluded (own row) | 1 uA | 0.43 uA | ff_hot, 200 uA range | extracted | met |
+| Rest of IN against VDD/2 (own row) | 50 mV | 7.6 mV | ff_hot, 200 uA range | extracted | met |
+| Delay, 200 uA range, every one of 30 mismatch samples at -20 C and 110 C (own row) | 6 ns | 2.48 ns | tt, 110 C | extracted | met, every sample switches both ways |
+| Core delay, IN to A, +-1 uA, 20 uA range (own row, core configuration) | 11.1 ns | 6.35 ns | ss_cold | extracted | met |
+| DRC of cc_core, kit deck | 0 errors | 0 | | layout | met |
+| LVS of cc_core | match | 89 devices and 7 ports match | | layout | met |
+
+The verdict of the chain's configuration is SIGNOFF OPEN: the two rows that fail, loop_peaking and model_agreement, stand in `signoff/pending` with their figures and reasons, together with the parts not built yet. The core's configuration gives SIGNOFF PASS. At 110 C the offset is -0.404 uA (mean -0.051 uA, sigma 0.118 uA). At the slow corners, where the loop opens within full scale, the function, duty20 and duty200 rows are met in both ranges, so the recovery from the clamped followers reaches no binding row.
 
 ![GATE after a 1 uA step at tt](doc/img/delay20.png)
 
@@ -41,7 +68,22 @@ Both plots are drawn by `make plots` (tools/plots.py), which reruns the delay20 
 
 ## Schematic against extracted
 
-SCH_EXT_TABLE
+The same benches on the schematic (`signoff sim signoff/spordel.toml delay20 delay200 loop --corner tt,ss_cold,ff_cold,ff_hot --samples 0 --schematic` and `signoff sim signoff/spordel.toml offset20 --samples 30 --schematic`, the delay runs still with the former time step, see the note on the bench time step) against the extracted core in CI:
+
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| Delay, 20 uA range | tt | 3.79 ns | 4.69 ns |
+| Delay, 20 uA range | ss_cold | 6.04 ns | 7.78 ns |
+| Delay, 200 uA range | tt | 1.93 ns | 2.27 ns |
+| Delay, 200 uA range | ss_cold | 3.09 ns | 3.84 ns |
+| Offset, mean minus 3 sigma | tt, -20 C | -0.507 uA (mean -0.004 uA, sigma 0.168 uA) | -0.485 uA (mean -0.091 uA, sigma 0.131 uA) |
+| Offset, mean minus 3 sigma | tt, 110 C | -0.441 uA (mean +0.024 uA, sigma 0.155 uA) | -0.404 uA (mean -0.051 uA, sigma 0.118 uA) |
+| Loop peaking, 20 uA range | tt | 1.00 dB | 0.69 dB |
+| Loop peaking, 200 uA range | tt | 1.71 dB | 0.40 dB |
+| Loop peaking, 200 uA range | ff_cold | 1.27 dB | 0.55 dB |
+| Loop peaking, 200 uA range | ff_hot | 1.92 dB | 0.20 dB |
+
+The extraction adds 409 fF of wiring to the core, of it 52 fF on IN and 51 fF on X (cc_core.wiring_fF and the extracted netlist of the same run), which slows both delays by a fifth to a quarter. The loop peaks less on the extracted core, and the offset barely moves.
 
 ## Layout
 
@@ -67,7 +109,7 @@ Latch-up and wide metal: every NMOS row has a substrate tie along its whole rail
 
 ## Status
 
-STATUS_TEXT
+The core is drawn, DRC-clean and LVS-matched, and every locked row runs on its extracted netlist. Every row is met at every corner except two, which stand in `signoff/pending`: the input loop peaking, which has no figure at ss_cold and ss_hot because the loop opens within full scale for want of follower headroom (three attempts recorded in the note on the input loop), and the model's agreement with the transistors, because the Python model is not built yet. The pending list also holds the parts of the specification still to be built: the Python model, the second matched channel, the planted model fault and the datasheet. The design notes in `doc/notes/` record each failure met on the way and the choices made, and `doc/design_review.rst` lists the faults found in the plan with the bench that covers each one. The crossings outside CI are in the note on the crossings.
 
 ## Sign-off
 
@@ -94,7 +136,7 @@ Other targets:
 | `make loop-attempts` | The recorded attempts at the slow-corner loop, on copies of the project (note on the input loop). |
 | `make plots` | The two bench plots above. |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. CI_TIME
+CI runs `.ci/run`, which installs what it uses and calls `make test`. On a fresh clone of 1a9a294 with an empty HOME it took 10 min 27 s (627 s wall) on 8 cores, with no other load, of which the chain's benches took 505 s, its planted fault 94 s and the core's configuration under a minute. This is the run that every figure of the results table comes from.
 
 ## Files
 
