@@ -136,7 +136,7 @@ Other targets:
 | `make loop-attempts` | The recorded attempts at the slow-corner loop, on copies of the project (note on the input loop). |
 | `make plots` | The two bench plots above. |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. On a fresh clone of 1a9a294 with an empty HOME it took 10 min 27 s (627 s wall) on 8 cores, with no other load, of which the chain's benches took 505 s, its planted fault 94 s and the core's configuration under a minute. This is the run that every figure of the results table comes from.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. On a fresh clone of 1a9a294 with an empty HOME it took 10 min 27 s (627 s wall) on 8 cores, with no other load, of which the chain's benches took 505 s, its planted fault 94 s and the core's configuration under a minute. This is the run that every figure of the results table comes from. A second run, on ae257eb, which changes only this README and one design note, took 645 s with the same verdicts.
 
 ## Files
 
