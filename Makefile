@@ -38,9 +38,11 @@ plots: setup
 # LAYOUT
 layout: setup
 	$(PYTHON_EXE) layout/cc_core.py --out build/gds/cc_core.gds
+	$(PYTHON_EXE) layout/cc_core_dual.py --out build/gds/cc_core_dual.gds
 
 layout-png: setup
 	$(PYTHON_EXE) layout/cc_core.py --out build/gds/cc_core.gds --png doc/img/cc_core_layout.png
+	$(PYTHON_EXE) layout/cc_core_dual.py --out build/gds/cc_core_dual.gds --png doc/img/cc_core_dual_layout.png
 
 # OUTSIDE CI
 # Each block's shortest bench at the crossings that the specification's ranges allow (doc/notes/crossings.md).

@@ -100,6 +100,22 @@ cc_core is drawn by `layout/cc_core.py` with gdstk, with the transistors and MIM
 
 Latch-up and wide metal: every NMOS row has a substrate tie along its whole rail, so every N+ area is within one device height of a tie, far inside the 20 um of LU.b, and the wide lines (the Metal1 rails, the Metal3 supply trunks and the MIM plates) keep the kit's wide-line spacing. The specification asks for a script of our own that measures both rules. The project keeps none, because the sign-off's DRC runs the kit's full deck, which holds LU.b and the wide-line rules of Metal1 to Metal5 and TopMetal2, and the project keeps no second checker of what the sign-off checks. The planted layout fault below drops a substrate tie and is caught by that deck.
 
+### Two-channel core
+
+![cc_core_dual, drawn](doc/img/cc_core_dual_layout.png)
+
+cc_core_dual holds the peak and the valley channel, two complete cores that share only VDD and VSS. `layout/cc_core_dual.py` imports the core's script, places the core once as a plain cell and mirrors the valley channel below it about a horizontal axis, so the two meet at their VSS rails. The rails are 0.3 um apart and joined by Metal1, and the VDD and VSS trunks are strapped across the axis on Metal3 (note on the rails of the two-channel core). `make layout` also writes `build/gds/cc_core_dual.gds`. The cell is 88.2 um by 149.6 um.
+
+`signoff run signoff/cc_core_dual.toml` signs the pair off with two rows of our own on the bench `bench/core_dual_delay.sp`. Channel 1 takes the +-1 uA steps of the core's delay bench and is held to the same 11.1 ns, while channel 2 sits at -0.6 uA and must keep A2 from crossing VDD/2.
+
+| Figure (extracted, `signoff run signoff/cc_core_dual.toml`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Channel 1 delay, IN1 to A1 | 3.614 ns | 6.346 ns | 2.769 ns |
+| Edges of A2 | 0 | 0 | 0 |
+| Peak-to-peak of IN2 | 1.1 uV | 1.3 uV | 0.9 uV |
+
+The single core gives 3.614 ns, 6.346 ns and 2.769 ns on its own bench (extracted, `signoff run signoff/cc_core.toml`). The extraction finds 52 fF of wiring on each of IN1 and IN2 and 51 fF on each core's X, as on the single core, and 0.09 fF of coupling between the two channels in all.
+
 ## Planted faults
 
 | Fault | Patch | Fails |
@@ -113,7 +129,7 @@ The core is drawn, DRC-clean and LVS-matched, and every locked row runs on its e
 
 ## Sign-off
 
-The project needs the `signoff` command (version 1.6 or later) on the PATH, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/spordel.toml` runs every bench at the five locked corners with the drawn core extracted, with 30 fixed-seed mismatch samples for the offset and the delay200 mismatch row, and judges each figure against the locked limits. `signoff run signoff/cc_core.toml` signs off the drawn core. The last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its figure and reason.
+The project needs the `signoff` command (version 1.6 or later) on the PATH, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/spordel.toml` runs every bench at the five locked corners with the drawn core extracted, with 30 fixed-seed mismatch samples for the offset and the delay200 mismatch row, and judges each figure against the locked limits. `signoff run signoff/cc_core.toml` signs off the drawn core and `signoff run signoff/cc_core_dual.toml` the drawn two-channel core. The last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its figure and reason.
 
 ## Use
 
@@ -129,7 +145,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make sim BENCH=delay20 CORNER=ss_cold` | One bench at one corner. |
-| `make layout`, `make layout-png` | The drawn core and its plot. |
+| `make layout`, `make layout-png` | The drawn core and the two-channel core, and their plots. |
 | `make crossings` | The core and chain benches at the crossings outside CI (note on the crossings). |
 | `make tables` | The gm/ID and delay tables under `build/tables`. |
 | `make iq-sweep` | The follower quiescent-current sweep (note on the follower quiescent current). |
@@ -146,7 +162,8 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`. On a fresh
 | `bench/` | ngspice testbenches, one per figure, with the common chain in `chain.spice`. |
 | `model/meter.py` | Delay, duty, offset and function meters used by the benches, with tests in `tests/`. |
 | `layout/cc_core.py` | The layout script of cc_core. |
-| `signoff/` | The sign-off configurations of the chain and of the drawn core, the locked limits and the pending list. |
+| `layout/cc_core_dual.py` | The layout script of cc_core_dual, built on that of cc_core. |
+| `signoff/` | The sign-off configurations of the chain, of the drawn core and of the drawn two-channel core, the locked limits and the pending list. |
 | `crossings/` | The crossings configurations, outside CI. |
 | `tests/faults/` | The planted faults, each a patch that the sign-off applies to a copy. |
 | `tools/` | gm/ID table builder, the quiescent-current sweep, the slow-corner loop attempts and the plots, with the kit paths and locked corners they share in `kit.py`. |
