@@ -7,27 +7,5 @@
 .include ../ip/cc_core.spice
 .include ../ip/spordel.spice
 
-.param fs={20u*(1+9*range200)}
-.option method=gear reltol=1e-4
-
-* SUPPLIES AND BIAS
-VDD vdd 0 {vdd}
-VDDH vddh 0 {vddh}
-IBIAS vdd ibias 10u
-
-* PIN DRIVERS
-* EN is driven by each bench through REN.
-VRANGE range_drive 0 {range200*vdd}
-RRANGE range_drive range 1k
-REN en_drive en 1k
-
-* SOURCE NETWORK
-* The ideal input current enters through VMEAS, so i(vmeas) is the stimulus as applied.
-VREF ref 0 {vdd/2}
-VMEAS in_source in 0
-RSOURCE in ref 100k
-CSOURCE in ref 50f
-
-* CHIP
-XDUT in range en ibias gate vdd vddh 0 spordel
-XSWITCH 0 gate 0 0 sg13_hv_nmos w=200u l=0.45u ng=20
+* The supplies, pin drivers, source network and switch load are shared with the model decks.
+.include fixture.spice

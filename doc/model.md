@@ -1,0 +1,50 @@
+# Spordel model
+
+The model predicts the offset, the delay against overdrive and the input-referred noise of each range from figures of the blocks, simulated at the corner in question. It lives in `model/` and runs as the command bench `model` of the sign-off, which also runs the transistor delay that the model is compared with. Benches share no results, so the bench makes both figures itself.
+
+## Input loop
+
+Three states describe the input stage: IN, X and G, the X level that the follower gates stand for.
+
+```
+(C_in + C_m) dIN/dt - C_m dX/dt = i_s - (IN - VDD/2)/R_s + F(IN, G)
+(C_x + C_m) dX/dt - C_m dIN/dt  = H(IN, X)
+dG/dt = k dX/dt + (X - G)/tau
+```
+
+- i_s is the bench current, and R_s the 100 kOhm of the source. The source's 50 fF is part of C_in.
+- F is the current that the followers and the hysteresis sources push into IN, and H the current that the input inverter and the two battery halves push into X. Both are tables over IN and X, taken with IN, X and AH forced by sources (`static` decks), once for each hysteresis state.
+- C_in, C_m and C_x come from two AC runs at the step's starting point, one driving IN and one driving X, from the imaginary parts of the forcing sources' currents at 300 MHz, about the time scale of a decision.
+- The bypass capacitors carry a share k of a fast X step to GN and GP, and the replica diodes bring the rest in tau. Both are fitted to the AC response of (GN + GP)/2 against X as a lead-lag.
+
+The loop's time is from the input's zero crossing to the moment X crosses inv1's trip, which is where inv1's output crosses VDD/2 in the static deck. The equations are integrated with fourth-order Runge-Kutta at 2 ps steps.
+
+## Back end
+
+A short transient ramps X through inv1's trip at six slopes (3 mV/ns to 1 V/ns) in both directions, with the level shifter and driver on the switch. It gives the delay from the X crossing to A (inv1 and inv2), A to Y (level shifter) and Y to GATE (driver). The model adds the stage delays at the X slope that the loop gives, interpolated in the logarithm of the slope. The delay is the worse of the rising and falling GATE edges, as in the delay benches.
+
+## Offset
+
+At DC the loop equations reduce to H(IN, X) = 0 and i_s = (IN - VDD/2)/R_s - F(IN, X). With X at inv1's trip they give the trip current of each hysteresis state. The offset is the mean of the two trips, and the hysteresis their difference.
+
+The spread is a sum of threshold errors, each times the model's sensitivity to it:
+
+| Error | Devices | Sensitivity |
+|---|---|---|
+| inv1 trip | XN1, XP1 of inv1 | slope of the static transfer at the trip |
+| Input inverter trip | XNI, XPI | shift of H along IN |
+| NMOS and PMOS follower against its replica | XFN0 or XFN0 to XFN9, XRN1 to XRN4, and their PMOS twins | shift of F along G, shared by the two followers' currents |
+| Battery imbalance | XPB, XPREF, XNPREF, XNB | current into X |
+| Hysteresis sources | XPH1, XNH1 (and XPH2, XNH2) | half their current error |
+
+Each threshold spread is the kit's Pelgrom coefficient over the root of the gate area, as the kit's mismatch library draws it. An inverter's trip error is taken as the mean of its two devices' errors, which holds for equal currents and equal gm/ID. A weak-inversion source moves its current by I dV/s, with s the slope of the followers' exponential branches. Mobility mismatch is left out, and so are the reference mirror (common to every source) and inv2.
+
+The quiescent currents of the NMOS and PMOS followers are fitted to F near balance (X = IN) as a exp(v/s) - b exp(-v/s) + c, where c is the hysteresis current.
+
+## Noise
+
+The noise figures are those of the noise bench, run on the drawn core: `.noise` at zero input, referred to the input through the transimpedance to X1. They are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The long records add a Gaussian current held for 1 ns, sized by the same bench to give X1 its rms noise.
+
+## Long records
+
+`make model-records` runs the bench `model_records` (`records/model.toml`) at the five locked corners. It sweeps the delay from 0.1 uA to full scale in both ranges, runs the transistor delay at four overdrives per range beside it, and runs a 1000-period record at 2 MHz in each range, with the duty swept slowly from 10 % to 90 % and back and the noise estimate added. The periods run side by side, each from DC at the previous period's last input, at 10 ps steps. A period with more than two GATE edges counts as chatter. The results are in the model records.
