@@ -6,8 +6,10 @@ BENCH ?= function
 CORNER ?= tt
 CROSSINGS := ss_cold,ss_cold_3v0,ff_hot_low,ff_hot_low_3v0,ss_cold_bcs,ff_cold_wcs
 CROSSINGS_OUT ?= build/crossings
+LOCKED := tt,ss_cold,ss_hot,ff_cold,ff_hot
+RECORDS_OUT ?= build/model_records
 
-.PHONY: setup function sim tables pytest layout layout-png signoff test iq-sweep loop-attempts plots crossings
+.PHONY: setup function sim tables pytest layout layout-png signoff test iq-sweep loop-attempts plots crossings model-records
 
 # The layout script needs the kit's PCells, which run only in the klayout module of $(PYTHON_EXE).
 setup:
@@ -32,7 +34,7 @@ loop-attempts: setup
 	$(PYTHON) tools/loop_attempts.py
 	$(PYTHON) tools/loop_attempts.py --rows
 
-plots: setup
+plots: setup layout
 	$(PYTHON) tools/plots.py
 
 # LAYOUT
@@ -49,6 +51,11 @@ layout-png: setup
 crossings: setup layout
 	signoff sim crossings/cc_core_crossings.toml core_delay --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/cc_core
 	signoff sim crossings/spordel_crossings.toml delay20 delay200 loop --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSSINGS_OUT)/spordel
+
+# The model's delay sweep and long PWM records at every locked corner, with their tables and plots (model note).
+model-records: setup layout
+	signoff sim records/model.toml model_records --corner $(LOCKED) -j 3 --out $(RECORDS_OUT)
+	$(PYTHON) tools/model_records.py $(RECORDS_OUT) --name "make model-records"
 
 # TESTS
 pytest: setup

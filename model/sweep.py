@@ -11,6 +11,7 @@ OVERDRIVES = {
     1: (0.1e-6, 0.3e-6, 1e-6, 2e-6, 3e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6),
 }
 TRANSISTOR_OVERDRIVES = {0: (0.3e-6, 1e-6, 5e-6, 20e-6), 1: (3e-6, 10e-6, 50e-6, 200e-6)}
+UNDECIDED = "none"  # GATE did not follow the step
 
 
 def delays(cells, stage, back):
@@ -19,15 +20,21 @@ def delays(cells, stage, back):
         try:
             model = comparator.delay(stage, back, overdrive)["delay"]
         except comparator.NoDecision:
-            model = None
+            model = UNDECIDED
         transistors = None
         if overdrive in TRANSISTOR_OVERDRIVES[stage.range200]:
             try:
                 transistors = blocks.transistor_delay(cells, stage.range200, overdrive)["delay_ns"] * 1e-9
             except blocks.Undecided:
-                transistors = None
+                transistors = UNDECIDED
         rows.append((stage.range200, overdrive, model, transistors))
     return rows
+
+
+def written(delay):
+    if delay is None or delay == UNDECIDED:
+        return "" if delay is None else UNDECIDED
+    return f"{delay * 1e9:.4f}"
 
 
 def main():
@@ -61,11 +68,9 @@ def main():
             writer = csv.writer(handle)
             writer.writerow(["range200", "overdrive_ua", "model_ns", "transistor_ns"])
             for range200, overdrive, model, transistors in sweep:
-                writer.writerow([range200, f"{overdrive * 1e6:g}",
-                                 "" if model is None else f"{model * 1e9:.4f}",
-                                 "" if transistors is None else f"{transistors * 1e9:.4f}"])
+                writer.writerow([range200, f"{overdrive * 1e6:g}", written(model), written(transistors)])
         errors = [abs(model - transistors) / transistors * 100
-                  for _, _, model, transistors in sweep if model is not None and transistors is not None]
+                  for _, _, model, transistors in sweep if isinstance(model, float) and isinstance(transistors, float)]
         if not errors:
             raise SimulationError("no overdrive gave both a model and a transistor delay")
         figures["sweep_worst_error_pct"] = max(errors)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draw the datasheet curves from fresh testbench runs at the typical corner."""
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,11 +16,12 @@ sys.path.insert(0, str(ROOT))
 from model.meter import read_table  # noqa: E402
 
 CONFIG = "signoff/spordel.toml"
-BENCHES = ("delay20", "function")
+BENCHES = ("delay20", "function", "offset20")
+FIGURE = re.compile(r"^offset_ua = (\S+)$", re.MULTILINE)
 
 
 def simulate(out, corner):
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--out", str(out), "-j", "2"]
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--out", str(out), "-j", "4"]
     result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
         raise SystemExit(f"{' '.join(command)} exited with {result.returncode}")
@@ -43,7 +45,7 @@ def plot_delay(out, corner, target):
     lower.plot(t[window] * 1e9, gate[window])
     lower.set_ylabel("GATE (V)")
     lower.set_xlabel("Time (ns)")
-    upper.set_title(f"+-1 uA step, 20 uA range, {corner}, schematic")
+    upper.set_title(f"+-1 uA step, 20 uA range, {corner}, core extracted")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     plt.close(figure)
@@ -58,11 +60,34 @@ def plot_function(out, corner, target):
         window = t < 3000e-9
         axes[0][column].plot(t[window] * 1e6, current[window], label="input (FS)")
         axes[0][column].plot(t[window] * 1e6, enable[window], label="EN (V)")
-        axes[0][column].set_title(f"{20 * (1 + 9 * range200)} uA range, {corner}, schematic")
+        axes[0][column].set_title(f"{20 * (1 + 9 * range200)} uA range, {corner}, core extracted")
         axes[1][column].plot(t[window] * 1e6, gate[window] / vddh[window])
         axes[1][column].set_xlabel("Time (us)")
     axes[0][0].legend(loc="lower left", fontsize=7)
     axes[1][0].set_ylabel("GATE / VDDH")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+# OFFSET
+
+def plot_offset(out, target):
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for temp in (-20, 110):
+        values = []
+        for run in sorted((out / "spec" / "offset20").glob(f"tt_temp_{temp}_sample_*")):
+            found = FIGURE.findall((run / "post.log").read_text()) if (run / "post.log").is_file() else []
+            if len(found) != 1:
+                raise SystemExit(f"{run}: no single offset figure")
+            values.append(float(found[0]))
+        if len(values) != 30:
+            raise SystemExit(f"{len(values)} offset samples at {temp} C, expected 30")
+        axis.hist(values, bins=12, range=(-0.5, 0.5), alpha=0.6, label=f"{temp} C")
+    axis.set_xlabel("Offset (uA)")
+    axis.set_ylabel("Samples")
+    axis.set_title("20 uA range, 30 mismatch samples at tt, core extracted")
+    axis.legend()
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     plt.close(figure)
@@ -80,6 +105,7 @@ def main():
     simulate(out, args.corner)
     plot_delay(out, args.corner, images / "delay20.png")
     plot_function(out, args.corner, images / "function.png")
+    plot_offset(out, images / "offset_histogram.png")
 
 
 if __name__ == "__main__":
