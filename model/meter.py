@@ -313,6 +313,42 @@ def measure_function(t, iin, gate, vddh, en, vdd, band, grace, after=0.0):
     }
 
 
+# EDGES
+
+def measure_edges(t, gate, vddh, after=0.0):
+    if t[-1] <= after:
+        raise MeterError("no samples after --after")
+    times, _ = crossings(t, _gate_level(gate, vddh, 0.5))
+    return {"edges": int(np.count_nonzero(times >= after))}
+
+
+# CHANNELS
+
+UNITS = ("ua", "ns", "pts", "pct")
+
+
+def channel_name(name, channel):
+    """offset_ua becomes offset1_ua, errors becomes errors1."""
+    stem, _, unit = name.rpartition("_")
+    if stem and unit in UNITS:
+        return f"{stem}{channel}_{unit}"
+    return f"{name}{channel}"
+
+
+def combine(kind, records):
+    """Figures of several channels: each under its number, then the whole."""
+    figures = {}
+    for channel, record in enumerate(records, start=1):
+        figures |= {channel_name(name, channel): value for name, value in record.items()}
+    if kind == "offset":
+        if len(records) != 2:
+            raise MeterError(f"offset compares two records, got {len(records)}")
+        figures["offset_difference_ua"] = records[0]["offset_ua"] - records[1]["offset_ua"]
+    else:
+        figures |= {name: sum(record[name] for record in records) for name in records[0]}
+    return figures
+
+
 # COMMAND LINE
 
 class _Parser(argparse.ArgumentParser):
@@ -336,15 +372,19 @@ def _parser():
     duty.add_argument("--skip", type=int, default=1)
 
     offset = kinds.add_parser("offset")
-    offset.add_argument("file")
+    offset.add_argument("file", nargs="+")
     offset.add_argument("--after", type=float, default=0.0)
     offset.add_argument("--delay", type=float, default=0.0)
 
     function = kinds.add_parser("function")
-    function.add_argument("file")
+    function.add_argument("file", nargs="+")
     function.add_argument("--band", type=float, required=True)
     function.add_argument("--grace", type=float, required=True)
     function.add_argument("--after", type=float, default=0.0)
+
+    edges = kinds.add_parser("edges")
+    edges.add_argument("file", nargs="+")
+    edges.add_argument("--after", type=float, default=0.0)
     return parser
 
 
@@ -354,11 +394,20 @@ def run(argv):
         if isinstance(value, float) and not math.isfinite(value):
             raise MeterError(f"--{name} is not finite")
 
-    if options.kind == "function":
-        t, iin, gate, vddh, en, vdd = read_table(options.file, 6)
+    if isinstance(options.file, list):
+        records = [measure(options, path) for path in options.file]
+        return records[0] if len(records) == 1 else combine(options.kind, records)
+    return measure(options, options.file)
+
+
+def measure(options, path):
+    if options.kind in ("function", "edges"):
+        t, iin, gate, vddh, en, vdd = read_table(path, 6)
+        if options.kind == "edges":
+            return measure_edges(t, gate, vddh, options.after)
         return measure_function(t, iin, gate, vddh, en, vdd, options.band, options.grace, options.after)
 
-    t, iin, gate, vddh = read_table(options.file, 4)
+    t, iin, gate, vddh = read_table(path, 4)
     if options.kind == "delay":
         return measure_delay(t, iin, gate, vddh, options.after)
     if options.kind == "duty":

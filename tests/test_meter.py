@@ -449,6 +449,124 @@ def test_function_after_skips_settling():
     assert judge(record, after=100 * NS)["errors"] == 0
 
 
+# CHANNELS
+
+@pytest.mark.parametrize(
+    "name, channel, expected",
+    [("offset_ua", 1, "offset1_ua"), ("trip_rise_ua", 2, "trip_rise2_ua"), ("errors", 2, "errors2"),
+     ("edge_errors", 1, "edge_errors1"), ("delay_ns", 2, "delay2_ns")],
+)
+def test_channel_name(name, channel, expected):
+    assert meter.channel_name(name, channel) == expected
+
+
+def test_offset_of_two_channels(tmp_path):
+    first = write_table(tmp_path / "first.txt", *offset_record(trips=(0.3 * UA, -0.1 * UA)))
+    second = write_table(tmp_path / "second.txt", *offset_record(trips=(-0.2 * UA, -0.6 * UA)))
+    measured = figures(run_meter("offset", first, second))
+    assert measured == pytest.approx({
+        "offset1_ua": 0.1, "trip_rise1_ua": 0.3, "trip_fall1_ua": -0.1, "hysteresis1_ua": 0.4,
+        "offset2_ua": -0.4, "trip_rise2_ua": -0.2, "trip_fall2_ua": -0.6, "hysteresis2_ua": 0.4,
+        "offset_difference_ua": 0.5,
+    }, abs=1e-5)
+    swapped = figures(call_meter("offset", second, first))
+    assert swapped["offset1_ua"] == pytest.approx(-0.4, abs=1e-5)
+    assert swapped["offset_difference_ua"] == pytest.approx(-0.5, abs=1e-5)
+
+
+def test_offset_needs_exactly_two_channels(tmp_path):
+    path = write_table(tmp_path / "offset.txt", *offset_record())
+    assert_fails(call_meter("offset", path, path, path))
+
+
+def test_offset_with_one_bad_channel_fails(tmp_path):
+    good = write_table(tmp_path / "good.txt", *offset_record())
+    bad = write_table(tmp_path / "bad.txt", *offset_record(extra=(1200 * NS, 1210 * NS)))
+    assert_fails(call_meter("offset", good, bad))
+    assert_fails(call_meter("offset", bad, good))
+    assert_fails(call_meter("offset", good, tmp_path / "absent.txt"))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_function_of_two_channels(tmp_path, order):
+    extra_pulse = sorted(GOOD_GATE + [605 * NS, 607 * NS])
+    missing_edge = [210.5 * NS, 610 * NS, 1310 * NS, 1510.5 * NS]
+    records = [function_record(extra_pulse), function_record(missing_edge)]
+    paths = [write_table(tmp_path / f"channel{index}.txt", *records[index]) for index in order]
+    measured = figures(call_meter("function", *paths, "--band", BAND, "--grace", GRACE))
+    extra, missing = (1, 2) if order == (0, 1) else (2, 1)
+    assert measured[f"errors{extra}"] == 1
+    assert measured[f"wrong_stretches{extra}"] == 0
+    assert measured[f"errors{missing}"] == 2
+    assert measured[f"wrong_stretches{missing}"] == 1
+    totals = {name: measured[name] for name in ("errors", "en_low_violations", "wrong_stretches", "edge_errors")}
+    assert totals == {"errors": 3, "en_low_violations": 0, "wrong_stretches": 1, "edge_errors": 2}
+
+
+def test_delay_takes_one_channel(tmp_path):
+    path = write_table(tmp_path / "delay.txt", *delay_record())
+    assert_fails(call_meter("delay", path, path))
+
+
+# EDGES
+
+EDGES_STOP = 600 * NS
+
+
+def edges_record(gate_wave, vddh=VDDH):
+    return sample(
+        EDGES_STOP, 0.5 * NS,
+        constant(-1 * UA, EDGES_STOP),
+        gate_wave,
+        constant(vddh, EDGES_STOP),
+        constant(VDD, EDGES_STOP),
+        constant(VDD, EDGES_STOP),
+    )
+
+
+def test_edges_counts_after(tmp_path):
+    wave = toggle(0.0, VDDH, [50 * NS, 200 * NS, 210 * NS, 400 * NS], EDGES_STOP)
+    path = write_table(tmp_path / "edges.txt", *edges_record(wave))
+    assert figures(run_meter("edges", path)) == {"edges": 4}
+    assert figures(call_meter("edges", path, "--after", 100e-9)) == {"edges": 3}
+    assert figures(call_meter("edges", path, "--after", 205e-9)) == {"edges": 2}
+
+
+@pytest.mark.parametrize("height, edges", [(0.47, 0), (0.53, 2)])
+def test_edges_threshold_is_half_vddh(height, edges):
+    glitch = [(0, 0), (300 * NS, 0), (301 * NS, height * 3.0), (302 * NS, 0), (EDGES_STOP, 0)]
+    t, _, gate, vddh, _, _ = edges_record(glitch, vddh=3.0)
+    assert meter.measure_edges(t, gate, vddh) == {"edges": edges}
+
+
+def test_edges_of_a_high_gate():
+    wave = toggle(0.0, VDDH, [], EDGES_STOP, start_high=True)
+    t, _, gate, vddh, _, _ = edges_record(wave)
+    assert meter.measure_edges(t, gate, vddh) == {"edges": 0}
+    assert meter.measure_edges(t, VDDH - gate, vddh) == {"edges": 0}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_edges_of_two_channels(tmp_path, order):
+    waves = [toggle(0.0, VDDH, [100 * NS, 300 * NS, 310 * NS], EDGES_STOP),
+             toggle(0.0, VDDH, [250 * NS, 260 * NS, 270 * NS], EDGES_STOP)]
+    paths = [write_table(tmp_path / f"channel{index}.txt", *edges_record(waves[index])) for index in order]
+    measured = figures(call_meter("edges", *paths, "--after", 150e-9))
+    fewer, more = (1, 2) if order == (0, 1) else (2, 1)
+    assert measured == {f"edges{fewer}": 2, f"edges{more}": 3, "edges": 5}
+
+
+def test_edges_bad_input_fails(tmp_path):
+    path = write_table(tmp_path / "edges.txt", *edges_record(toggle(0.0, VDDH, [300 * NS], EDGES_STOP)))
+    assert_fails(call_meter("edges", path, "--after", 700e-9))
+    assert_fails(call_meter("edges", tmp_path / "absent.txt"))
+    assert_fails(call_meter("edges", write_table(tmp_path / "delay.txt", *delay_record())))
+    lines = path.read_text().splitlines(keepends=True)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("".join(garble(lines, 40, "0.3.3")))
+    assert_fails(call_meter("edges", garbled))
+
+
 # BAD INPUT
 
 def good_delay_table(tmp_path):
