@@ -15,9 +15,9 @@ IIN2 ref2 in_source2 pwl(0 {low2} 350n {low2} 351n {high2} 850n {low2} 851n {hig
 + 1850n {low2} 1851n {high2} 2350n {low2} 2351n {high2} 2850n {low2} 2851n {high2} 3350n {low2})
 
 * ENABLES
-* Both run to 950 ns. The valley channel is then off for one period of the peak channel, from a high GATE,
-* and the peak channel is off for one period of the valley channel. Each EN rises at a negative input,
-* 130 ns and 320 ns before that channel's next step, and its input steps to +1.4 FS or +0.6 FS while it is off.
+* Both run to 950 ns. The valley channel is then off for one period of the peak channel, and the peak channel for
+* one period of the valley channel. Each EN falls while its GATE is high and rises at a negative input, 130 ns and
+* 320 ns before that channel's next step. Each input steps up to +1.4 FS or +0.6 FS while its channel is off.
 VEN1 en_drive1 0 pwl(0 {vdd} 1780n {vdd} 1781n 0 2380n 0 2381n {vdd})
 VEN2 en_drive2 0 pwl(0 {vdd} 950n {vdd} 951n 0 1720n 0 1721n {vdd})
 

@@ -6,9 +6,9 @@ VEN1 en_drive1 0 {vdd}
 VEN2 en_drive2 0 {vdd}
 
 * RAMPS
-* Both inputs ramp together at FS/us (20 nA/ns on the 20 uA range) over +-0.1 FS. The single-channel deck ramps at
-* 6 nA/ns, which would make the 60 runs of the offset row too long for CI. The delay moves each trip by about 0.1 uA,
-* equal and opposite on the two ramps, so the mean is unmoved and the difference between the channels doubly so.
+* Both inputs ramp together at FS/us (20 nA/ns on the 20 uA range) over +-0.1 FS. The single-channel deck's 6 nA/ns
+* would make the 60 runs of the offset row too long for CI. The delay moves each trip by about 0.1 uA, equal and
+* opposite on the two ramps, so the mean stays within 6 nA of the slow ramp's (note on the second channel).
 .param span={0.1*fs}
 IIN1 ref1 in_source1 pwl(0 {-span} 150n {-span} 350n {span} 550n {-span} 600n {-span})
 IIN2 ref2 in_source2 pwl(0 {-span} 150n {-span} 350n {span} 550n {-span} 600n {-span})
