@@ -50,6 +50,7 @@ layout-png: setup
 # Each block's shortest bench at the crossings that the specification's ranges allow (doc/notes/crossings.md).
 crossings: setup layout
 	signoff sim crossings/cc_core_crossings.toml core_delay --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/cc_core
+	signoff sim crossings/cc_core_dual_crossings.toml core_dual_delay --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/cc_core_dual
 	signoff sim crossings/spordel_crossings.toml delay20 delay200 loop --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSSINGS_OUT)/spordel
 
 # The model's delay sweep and long PWM records at every locked corner, with their tables and plots (model note).

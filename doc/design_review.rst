@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth concerns a part that is not built yet. The last four came from the review of a proposed change to the input stage, which was rejected.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth by the benches of the second channel. The last four came from the review of a proposed change to the input stage, which was rejected.
 
-Every covering bench is a deck in ``bench/`` and runs in ``signoff run signoff/spordel.toml``. A bench that covers a fault runs whether its row is met or not, and unmet rows stand in the pending list.
+Every covering bench is a deck in ``bench/`` and runs in ``signoff run signoff/spordel.toml``, or for the second channel in ``signoff run signoff/spordel_dual.toml``. A bench that covers a fault runs whether its row is met or not, and unmet rows stand in the pending list.
 
 First review
 ------------
@@ -103,8 +103,8 @@ Second review
    * - SR4
      - The second channel repeats cc_core but was said to share cc_bias, which lives inside cc_core and is switched by one channel's EN.
      - medium
-     - Every channel repeats the complete cc_core, cc_bias included, with its own IBIAS, EN and RANGE. The second channel is not built yet.
-     - pending until the second channel is built
+     - Every channel repeats the complete cc_core, cc_bias included, with its own IBIAS, EN and RANGE.
+     - disabled_channel and dual_function in ``signoff/spordel_dual.toml`` (each channel disabled while the other runs, every corner, both ranges)
 
 Review of the headroom change
 -----------------------------

@@ -11,8 +11,9 @@ STEPS = {0: 1e-6, 1: 10e-6}  # the delay rows' steps
 def characterise(cells, range200, levels):
     """Every block figure of one range that the model needs, from simulations of this corner."""
     stage = blocks.static(cells, range200, levels["vdd"])
+    # The small-signal figures are taken at zero input with GATE low, the point that every decision passes.
     start = comparator.state_for(stage, gate_high=False)
-    v_in, v_x = comparator.equilibrium(stage, start, -STEPS[range200])
+    v_in, v_x = comparator.equilibrium(stage, start, 0.0)
     blocks.small_signal(cells, stage, start, v_in, v_x)
     return stage
 

@@ -7,12 +7,13 @@ from model import meter
 from model.spice import ROOT, SimulationError, figures, run, table
 
 SOURCE_RESISTANCE = 100e3  # the specification's source, 100 kOhm in parallel with 50 fF
-IN_SPAN = 0.10             # forced IN, either side of VDD/2
-IN_STEP = 0.004
+IN_SPAN = 0.10             # forced IN, either side of VDD/2, fine steps
+IN_STEP = 0.005
+IN_COARSE_STEP = 0.025     # rail to rail
 X_STEP = 0.01
 AC_FREQUENCIES = np.logspace(6, 10, 41)
 CAPACITANCE_FREQUENCY = 300e6  # about the decision's time scale of 0.5 ns
-BACK_SLOPES = (3e6, 10e6, 30e6, 100e6, 300e6, 1000e6)  # X ramps, V/s
+BACK_SLOPES = (3e6, 10e6, 30e6, 100e6, 300e6, 1000e6, 3000e6)  # X ramps, V/s
 BACK_SPAN = 0.12           # X ramps this far either side of inv1's trip
 BACK_HOLD = 15e-9
 
@@ -89,32 +90,55 @@ def _forcing(cells, vdd, v_in, v_x, ah):
 
 # STATIC TABLES
 
+def _grid(start, stop, step):
+    return np.round(np.arange(start, stop + step / 2, step), 6)
+
+
 def static(cells, range200, vdd):
-    """IN and X currents with both nodes forced, for either hysteresis state."""
-    v_in = np.round(np.arange(vdd / 2 - IN_SPAN, vdd / 2 + IN_SPAN + IN_STEP / 2, IN_STEP), 6)
-    v_x = np.round(np.arange(0.0, vdd + X_STEP / 2, X_STEP), 6)
+    """IN and X currents with both nodes forced, for either hysteresis state.
+
+    IN is swept finely around its rest and coarsely from rail to rail, because a large step drives
+    it far from the rest for a few hundred picoseconds.
+    """
+    sweeps = {"fine": _grid(vdd / 2 - IN_SPAN, vdd / 2 + IN_SPAN, IN_STEP), "coarse": _grid(0.0, vdd, IN_COARSE_STEP)}
+    steps = {"fine": IN_STEP, "coarse": IN_COARSE_STEP}
+    v_x = _grid(0.0, vdd, X_STEP)
     x1 = cells.core_node("x1")
     body = [cells.preamble(f"Spordel model, static tables, range200={range200}", range200),
-            _forcing(cells, vdd, v_in[0], v_x[0], 0.0), ".control", "set wr_singlescale", "set wr_vecnames"]
+            _forcing(cells, vdd, vdd / 2, vdd / 2, 0.0), ".control", "set wr_singlescale", "set wr_vecnames"]
     for state, level in (("ah_low", 0.0), ("ah_high", vdd)):
-        body += [f"alter VAH dc = {level}",
-                 f"dc VIN {v_in[0]} {v_in[-1]} {IN_STEP} VX {v_x[0]} {v_x[-1]} {X_STEP}",
-                 f"wrdata static_{range200}_{state}.txt i(vin) i(vx) v({x1})"]
+        body.append(f"alter VAH dc = {level}")
+        for name, grid in sweeps.items():
+            body += [f"dc VIN {grid[0]} {grid[-1]} {steps[name]} VX {v_x[0]} {v_x[-1]} {X_STEP}",
+                     f"wrdata static_{range200}_{state}_{name}.txt i(vin) i(vx) v({x1})"]
     body += [".endc", ".end", ""]
     run(cells, f"static_{range200}", "\n".join(body))
 
+    # merged IN axis: the coarse points outside the fine window
+    coarse = sweeps["coarse"]
+    outside = (coarse < sweeps["fine"][0] - 1e-9) | (coarse > sweeps["fine"][-1] + 1e-9)
+    v_in = np.concatenate([coarse[outside], sweeps["fine"]])
+    order = np.argsort(v_in)
+    v_in = v_in[order]
+
     push, pull, trips = {}, {}, []
     for state in ("ah_low", "ah_high"):
-        sweep, i_in, i_x, out = table(cells, f"static_{range200}_{state}.txt", 4)
-        shape = (len(v_x), len(v_in))
-        if sweep.size != shape[0] * shape[1]:
-            raise SimulationError(f"static table holds {sweep.size} points, expected {shape[0] * shape[1]}")
-        if not np.allclose(sweep.reshape(shape)[0], v_in, atol=1e-6):
-            raise SimulationError("static table is not ordered IN within X")
+        columns = {}
+        for name, grid in sweeps.items():
+            sweep, i_in, i_x, out = table(cells, f"static_{range200}_{state}_{name}.txt", 4)
+            shape = (len(v_x), len(grid))
+            if sweep.size != shape[0] * shape[1]:
+                raise SimulationError(f"static table holds {sweep.size} points, expected {shape[0] * shape[1]}")
+            if not np.allclose(sweep.reshape(shape)[0], grid, atol=1e-6):
+                raise SimulationError("static table is not ordered IN within X")
+            columns[name] = [i_in.reshape(shape), i_x.reshape(shape), out.reshape(shape)]
+        merged = [np.concatenate([low[:, outside], fine], axis=1)[:, order]
+                  for low, fine in zip(columns["coarse"], columns["fine"])]
+        i_in, i_x, out = merged
         # The source resistor is the bench's and stays in the equations.
-        push[state] = i_in.reshape(shape) + (v_in[None, :] - vdd / 2) / SOURCE_RESISTANCE
-        pull[state] = i_x.reshape(shape)
-        middle = out.reshape(shape)[:, len(v_in) // 2] - vdd / 2
+        push[state] = i_in + (v_in[None, :] - vdd / 2) / SOURCE_RESISTANCE
+        pull[state] = i_x
+        middle = columns["fine"][2][:, len(sweeps["fine"]) // 2] - vdd / 2
         times, _ = meter.crossings(v_x, middle)
         if len(times) != 1:
             raise SimulationError(f"inv1's output crosses VDD/2 {len(times)} times over X")

@@ -15,8 +15,8 @@ class NoDecision(Exception):
 # TABLES
 
 def bilinear(stage, table, v_in, v_x):
-    """Table value at (IN, X), clamped to the forced grid."""
-    a = np.clip((np.asarray(v_in) - stage.v_in[0]) / (stage.v_in[1] - stage.v_in[0]), 0, len(stage.v_in) - 1.000001)
+    """Table value at (IN, X), clamped to the forced grid; IN steps are uneven, X steps even."""
+    a = np.minimum(np.interp(v_in, stage.v_in, np.arange(len(stage.v_in))), len(stage.v_in) - 1.000001)
     b = np.clip((np.asarray(v_x) - stage.v_x[0]) / (stage.v_x[1] - stage.v_x[0]), 0, len(stage.v_x) - 1.000001)
     i, j = a.astype(int), b.astype(int)
     u, w = a - i, b - j
@@ -54,31 +54,41 @@ def transfer(stage, state, in_shift=0.0, gate_shift=0.0, x_current=0.0):
         push = bilinear(stage, stage.push[state], v_in, v_x + gate_shift)
         levels.append(v_x)
         currents.append((v_in - stage.v_ref) / SOURCE_RESISTANCE - push)
-    return np.array(levels), np.array(currents), stage
+    return np.array(levels), np.array(currents)
 
 
 def trip_current(stage, state, **shifts):
     """Input current at which X sits at inv1's trip."""
-    levels, currents, _ = transfer(stage, state, **shifts)
+    levels, currents = transfer(stage, state, **shifts)
     if len(levels) < 2 or not levels[0] < stage.x_trip < levels[-1]:
         raise NoDecision("X never reaches inv1's trip at DC")
     return float(np.interp(stage.x_trip, levels, currents))
 
 
 def equilibrium(stage, state, current):
-    """IN and X at DC for an input current."""
-    levels, currents, _ = transfer(stage, state)
-    order = np.argsort(currents)
-    if not currents.min() <= current <= currents.max():
-        raise NoDecision(f"{current:.3g} A lies outside the static transfer")
-    v_x = float(np.interp(current, currents[order], levels[order]))
-    row = np.interp(v_x, stage.v_x, np.arange(len(stage.v_x)))
-    j = int(row)
-    pull = stage.pull[state][j] * (1 - row + j) + stage.pull[state][min(j + 1, len(stage.v_x) - 1)] * (row - j)
-    flips = np.flatnonzero(np.sign(pull[:-1]) != np.sign(pull[1:]))
-    k = flips[0]
-    v_in = stage.v_in[k] + pull[k] / (pull[k] - pull[k + 1]) * (stage.v_in[k + 1] - stage.v_in[k])
-    return float(v_in), v_x
+    """IN and X at DC for an input current.
+
+    Beyond the loop's reach X sits at a rail, where the inverter can pull it no further, and IN alone
+    balances the input against the source resistor and the conducting follower.
+    """
+    levels, currents = transfer(stage, state)
+    if currents.min() <= current <= currents.max():
+        order = np.argsort(currents)
+        v_x = float(np.interp(current, currents[order], levels[order]))
+        row = np.interp(v_x, stage.v_x, np.arange(len(stage.v_x)))
+        j = int(row)
+        upper = min(j + 1, len(stage.v_x) - 1)
+        pull = stage.pull[state][j] * (1 - row + j) + stage.pull[state][upper] * (row - j)
+        flips = np.flatnonzero(np.sign(pull[:-1]) != np.sign(pull[1:]))
+        k = flips[0]
+        v_in = stage.v_in[k] + pull[k] / (pull[k] - pull[k + 1]) * (stage.v_in[k + 1] - stage.v_in[k])
+        return float(v_in), v_x
+
+    v_x = float(stage.v_x[0] if current > currents.max() else stage.v_x[-1])
+    along = (stage.v_in - stage.v_ref) / SOURCE_RESISTANCE - bilinear(stage, stage.push[state], stage.v_in, v_x)
+    if not along.min() <= current <= along.max() or np.any(np.diff(along) <= 0):
+        raise NoDecision(f"{current:.3g} A lies outside the static tables")
+    return float(np.interp(current, along, stage.v_in)), v_x
 
 
 def offset(stage):

@@ -138,7 +138,7 @@ def stage_trip_sensitivity(stage):
     """Input current per volt of inv1 trip error: the slope of the static transfer at the trip."""
     values = []
     for high in (0, 1):
-        levels, currents, _ = comparator.transfer(stage, comparator.state_for(stage, high))
+        levels, currents = comparator.transfer(stage, comparator.state_for(stage, high))
         order = levels.argsort()
         values.append((float(np.interp(stage.x_trip + SHIFT, levels[order], currents[order]))
                        - float(np.interp(stage.x_trip, levels[order], currents[order]))) / SHIFT)

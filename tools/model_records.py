@@ -144,7 +144,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", help="folder given to signoff sim --out")
     parser.add_argument("--name", required=True, help="how the tables name the run")
-    parser.add_argument("--tables", default="doc/model-records.md")
+    parser.add_argument("--tables", default="doc/notes/model-records.md")
     parser.add_argument("--images", default="doc/img")
     args = parser.parse_args()
     out = Path(args.out).resolve()

@@ -38,7 +38,7 @@ def wave(out, bench, run):
 
 def plot_delay(out, corner, target):
     t, current, gate, _ = read_table(wave(out, "delay20", corner), 4)
-    window = (t > 280e-9) & (t < 340e-9)
+    window = (t > 296e-9) & (t < 316e-9)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4))
     upper.plot(t[window] * 1e9, current[window] * 1e6)
     upper.set_ylabel("Input (uA)")

@@ -13,19 +13,19 @@ dG/dt = k dX/dt + (X - G)/tau
 ```
 
 - i_s is the bench current, and R_s the 100 kOhm of the source. The source's 50 fF is part of C_in.
-- F is the current that the followers and the hysteresis sources push into IN, and H the current that the input inverter and the two battery halves push into X. Both are tables over IN and X, taken with IN, X and AH forced by sources (`static` decks), once for each hysteresis state.
-- C_in, C_m and C_x come from two AC runs at the step's starting point, one driving IN and one driving X, from the imaginary parts of the forcing sources' currents at 300 MHz, about the time scale of a decision.
+- F is the current that the followers and the hysteresis sources push into IN, and H the current that the input inverter and the two battery halves push into X. Both are tables over IN and X, taken with IN, X and AH forced by sources (`static` decks), once for each hysteresis state. X is swept from rail to rail in 10 mV steps, and IN in 5 mV steps within 0.1 V of VDD/2 and in 25 mV steps from rail to rail beyond, because a large step drives IN far from its rest for a few hundred picoseconds.
+- C_in, C_m and C_x come from two AC runs at zero input with GATE low, the point that every decision passes, one driving IN and one driving X, from the imaginary parts of the forcing sources' currents at 300 MHz, about the time scale of a decision.
 - The bypass capacitors carry a share k of a fast X step to GN and GP, and the replica diodes bring the rest in tau. Both are fitted to the AC response of (GN + GP)/2 against X as a lead-lag.
 
 The loop's time is from the input's zero crossing to the moment X crosses inv1's trip, which is where inv1's output crosses VDD/2 in the static deck. The equations are integrated with fourth-order Runge-Kutta at 2 ps steps.
 
 ## Back end
 
-A short transient ramps X through inv1's trip at six slopes (3 mV/ns to 1 V/ns) in both directions, with the level shifter and driver on the switch. It gives the delay from the X crossing to A (inv1 and inv2), A to Y (level shifter) and Y to GATE (driver). The model adds the stage delays at the X slope that the loop gives, interpolated in the logarithm of the slope. The delay is the worse of the rising and falling GATE edges, as in the delay benches.
+A short transient ramps X through inv1's trip at seven slopes (3 mV/ns to 3 V/ns) in both directions, with the level shifter and driver on the switch. It gives the delay from the X crossing to A (inv1 and inv2), A to Y (level shifter) and Y to GATE (driver). The model adds the stage delays at the X slope that the loop gives, interpolated in the logarithm of the slope. The delay is the worse of the rising and falling GATE edges, as in the delay benches.
 
 ## Offset
 
-At DC the loop equations reduce to H(IN, X) = 0 and i_s = (IN - VDD/2)/R_s - F(IN, X). With X at inv1's trip they give the trip current of each hysteresis state. The offset is the mean of the two trips, and the hysteresis their difference.
+At DC the loop equations reduce to H(IN, X) = 0 and i_s = (IN - VDD/2)/R_s - F(IN, X). With X at inv1's trip they give the trip current of each hysteresis state. Beyond the loop's reach X sits at a rail and the second equation alone sets IN, which is how each step and each record period starts from a large input. The offset is the mean of the two trips, and the hysteresis their difference.
 
 The spread is a sum of threshold errors, each times the model's sensitivity to it:
 
@@ -47,4 +47,4 @@ The noise figures are those of the noise bench, run on the drawn core: `.noise` 
 
 ## Long records
 
-`make model-records` runs the bench `model_records` (`records/model.toml`) at the five locked corners. It sweeps the delay from 0.1 uA to full scale in both ranges, runs the transistor delay at four overdrives per range beside it, and runs a 1000-period record at 2 MHz in each range, with the duty swept slowly from 10 % to 90 % and back and the noise estimate added. The periods run side by side, each from DC at the previous period's last input, at 10 ps steps. A period with more than two GATE edges counts as chatter. The results are in the model records.
+`make model-records` runs the bench `model_records` (`records/model.toml`) at the five locked corners. It sweeps the delay from 0.1 uA to full scale in both ranges, runs the transistor delay at four overdrives per range beside it, and runs a 1000-period record at 2 MHz in each range, with the duty swept slowly from 10 % to 90 % and back and the noise estimate added. The periods run side by side, each from DC at the previous period's last input, at 10 ps steps. A period with more than two GATE edges counts as chatter. The tables are in the note on the model records, which `tools/model_records.py` writes from the run.

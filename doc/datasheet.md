@@ -1,0 +1,157 @@
+# Spordel datasheet
+
+Spordel is the PWM current comparator, level shifter and low-side gate driver of an on-die buck regulator on IHP SG13G2. The sensed current error enters IN. A high-speed current comparator turns its sign into a core-domain level, a cross-coupled sg13_hv level shifter moves that level to the driver supply, and a tapered sg13_hv driver switches the gate of the regulator's low-side switch, an sg13_hv NMOS of 200 um by 0.45 um. GATE is high only while the input current is positive. RANGE selects a full scale of 20 uA or 200 uA. `spordel_dual` holds two such channels, one for peak and one for valley control, which share only the supplies.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| IN | current in | VDD | Sensed current error, positive into the pin. Rests near VDD/2. |
+| RANGE | input | VDD | Low selects the 20 uA range, high the 200 uA range. Static. |
+| EN | input | VDD | High enables. Low turns the core currents off, holds IN near VSS and GATE low. |
+| IBIAS | current in | VDD | 10 uA drawn into the pin from VDD. |
+| GATE | output | VDDH | Gate of the low-side switch, 0 V to VDDH. |
+| VDD | supply | | Core supply. |
+| VDDH | supply | | Driver supply. |
+| VSS | ground | | Common ground. |
+
+`spordel_dual` has IN1, RANGE1, EN1, IBIAS1 and GATE1 for the peak channel, IN2, RANGE2, EN2, IBIAS2 and GATE2 for the valley channel, and one VDD, VDDH and VSS.
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| VDD | 1.08 | 1.32 | V |
+| VDDH | 3.0 | 3.6 | V |
+| Junction temperature | -20 | 110 | C |
+| IBIAS | 10 | 10 | uA |
+| Input full scale, RANGE low | -20 | 20 | uA |
+| Input full scale, RANGE high | -200 | 200 | uA |
+| Source | 100 kOhm in parallel with 50 fF, 1 ns edges | | |
+| GATE load | sg13_hv NMOS, 200 um by 0.45 um (about 0.45 pF) | | |
+
+The figures below hold over these conditions. The five locked corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.6 V, -20 C), ss_hot (1.08 V, 3.0 V, 110 C), ff_cold and ff_hot (1.32 V, 3.6 V, -20 C and 110 C). Slow corners take the worst passives and fast corners the best. Inputs up to 1.8 FS are judged by the function and duty rows.
+
+## Sources of the figures
+
+- **Extracted**: the drawn core (cc_core, or cc_core_dual for the second channel) extracted with capacitance only, ls_hv and drv_hv as schematics with estimated loads on Y and GATE. Every locked row is judged this way.
+- **Model**: the Python model of the model note, with its parameters from block simulations of the extracted core at the same corner.
+- **Schematic**: every block as a schematic, with estimated wire loads.
+
+Unless a row says otherwise, the figures come from the CI run of CIRUN on a clean clone (`make test`). A figure is the worst over the five locked corners, and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C.
+
+## Characteristics
+
+| Parameter | Condition | 20 uA range | 200 uA range | Limit | Source |
+|---|---|---|---|---|---|
+| Delay, input zero crossing to GATE at VDDH/2 | +-1 uA (20 uA range), +-10 uA (200 uA range), worst corner | 7.78 ns (ss_cold) | 3.84 ns (ss_cold) | 15 ns, 6 ns (stretch 8 ns on the 20 uA range) | extracted |
+| Delay at tt | as above | 4.69 ns | 2.27 ns | | extracted |
+| Delay at tt, model | as above | 4.51 ns | 2.33 ns | | model |
+| GATE rise and fall, 10 to 90 % | VDDH 3.0 V, slow corners | 0.56 ns (ss_hot) | | 2 ns | extracted core, driver schematic |
+| Offset, mean plus and minus 3 sigma | tt, -20 C | -0.485 uA (mean -0.091 uA, sigma 0.131 uA) | -3.69 uA (mean -0.51 uA, sigma 1.06 uA) | +-1 uA on the 20 uA range (stretch +-0.4 uA), none on the 200 uA range | extracted |
+| Offset, mean plus and minus 3 sigma | tt, 110 C | -0.404 uA (mean -0.051 uA, sigma 0.118 uA) | -3.28 uA (mean -0.53 uA, sigma 0.92 uA) | as above | extracted |
+| Offset, model | tt, 27 C | -0.076 uA, sigma 0.170 uA | -0.26 uA, sigma 1.23 uA | | model |
+| Hysteresis, between the two trips | tt, model | 0.37 uA | 2.30 uA | | model |
+| Duty error, 2 MHz sawtooth over full scale | 10, 50 and 90 % duty | 2.61 pts (ss_cold, 90 %) | 1.01 pts (ss_cold, 10 %) | 5 pts, 2 pts | extracted |
+| Core supply power | +1 uA in, 20 uA range, tt | 107.7 uW | | 300 uW | extracted |
+| Input loop peaking | DC inputs 0 to +-1.8 FS | 0.69 dB (tt), no figure at ss_cold and ss_hot | 0.55 dB (ff_cold) | 3 dB | extracted |
+| Input-referred noise, rms, estimate | zero input, tt | 8.6 nA | 57.5 nA | | model bench's noise run on the extracted core (estimate) |
+| Follower quiescent current per unit, NMOS / PMOS | balance, tt | 0.47 / 0.28 uA | | | model |
+| Model against transistors, 1 uA delay | tt | 3.7 % | | 20 % | model and extracted |
+
+- The offset is the mean of the rising and falling trip currents, so the hysteresis does not move it. The 200 uA range's offset comes from the bench `offset200` of the model-records configuration, outside CI (`signoff sim records/model.toml offset200 --corner tt -j 4`), which ramps at 60 nA/ns over +-30 uA. No row of the specification holds it. Its duty rows hold its effect on the duty. The model's spread is a sum of threshold errors over the devices that set the decision (model note). It is higher than the 30-sample spread of the single channel and close to that of each channel of the pair (0.15 uA to 0.19 uA, below).
+- The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The hysteresis current (about 0.2 uA and 1.4 uA) is set against them.
+- The duty error holds at every corner at 10, 50 and 90 % duty, where the input reaches 1.8 FS.
+
+### Delay against overdrive
+
+The input steps from minus to plus the overdrive and back, with 1 ns edges, as in the delay rows. Below about 0.3 uA on the 20 uA range and 1 uA on the 200 uA range the step stays inside the hysteresis band and GATE does not follow.
+
+| Overdrive | 20 uA range, model | 20 uA range, transistors | Overdrive | 200 uA range, model | 200 uA range, transistors |
+|---|---|---|---|---|---|
+| 0.3 uA | 7.90 ns | 9.55 ns | 3 uA | 2.88 ns | 3.00 ns |
+| 1 uA | 4.51 ns | 4.69 ns | 10 uA | 2.33 ns | 2.27 ns |
+| 5 uA | 2.90 ns | 2.91 ns | 50 uA | 1.93 ns | 1.79 ns |
+| 20 uA | 2.30 ns | 2.26 ns | 200 uA | 1.85 ns | 1.60 ns |
+
+At tt, from `make model-records` (model records, which give every corner). The model is within 17 % of the transistors at every compared point at tt, and within 4 % at 1 uA.
+
+## Rows of our own
+
+| Row | Limit | Worst figure | At | Source |
+|---|---|---|---|---|
+| Power-up, GATE above 10 % of VDDH while VDD is below 0.7 V (VDDH first, VDD first, brown-out) | 0 events | 0 | every corner | extracted |
+| Power-up at VDD 1.08 V, VDDH 3.0 V and 3.6 V | 0 events | 0 | every corner | extracted |
+| IN with EN low | 150 mV | 102.6 mV | ss_hot, 200 uA range | extracted |
+| VDD current with EN low, bias excluded | 1 uA | 0.43 uA | ff_hot, 200 uA range | extracted |
+| Rest of IN against VDD/2 | 50 mV | 7.6 mV | ff_hot, 200 uA range | extracted |
+| Delay, 200 uA range, every mismatch sample | 6 ns | 2.48 ns | tt, 110 C | extracted |
+| Systematic offset from the model, 20 uA range | +-0.2 uA | -0.076 uA | tt | model |
+| Core delay, IN to A, +-1 uA, 20 uA range | 11.1 ns | 6.35 ns | ss_cold | extracted core alone |
+
+The crossings that the operating conditions allow beyond the locked corners (slow and cold with VDDH at 3.0 V, fast and hot at VDD 1.08 V, transistors and passives at opposite ends) were run once outside CI with `make crossings` (note on the crossings). Every row is met there except the input loop peaking, which has no figure at the slow and cold crossings, as at ss_cold.
+
+## Second channel
+
+Each channel repeats cc_core, ls_hv and drv_hv, and only VDD, VDDH and VSS are shared. The two cores are drawn as a mirrored pair (cc_core_dual, 88.2 um by 149.6 um) with 0.09 fF of coupling between the channels in the extraction.
+
+| Row | Limit | Worst figure | At | Source |
+|---|---|---|---|---|
+| Both channels with their own sawtooth, then each disabled while the other runs | 0 wrong periods | 0 | every corner, both ranges | extracted |
+| GATE of a disabled channel | 0 events | 0 | every corner, both ranges | extracted |
+| Edges of a channel held at 0.05 FS off zero while the other steps between -1.8 FS and +1.8 FS | 0 edges | 0 | every corner, both ranges, each side | extracted |
+| Wrong states during the same runs | 0 | 0 | every corner, both ranges | extracted |
+| Offset of the peak channel less the valley channel, mean plus and minus 3 sigma | +-1 uA | -0.855 uA (mean -0.068 uA, sigma 0.262 uA) | tt, -20 C | extracted |
+| The same at 110 C | +-1 uA | -0.759 uA (mean -0.056 uA, sigma 0.234 uA) | tt, 110 C | extracted |
+| Peak channel delay, IN1 to A1, with the valley channel at -0.6 uA | 11.1 ns | 6.35 ns | ss_cold | extracted pair alone |
+| Edges of A2 in the same runs | 0 | 0 | tt, ss_cold, ff_hot | extracted pair alone |
+
+The offset difference has no limit in the specification. We hold it to the 1 uA of one channel, because the systematic offset is common to both channels and cancels. Each channel's own spread in these runs is 0.15 uA to 0.19 uA (note on the second channel). The supplies are ideal at the pins in every bench, so the channels couple only through the wiring between the cores.
+
+## Planted faults
+
+| Fault | Fails |
+|---|---|
+| The second half of inv2 takes ENB as its enable (schematic and layout) | function at tt |
+| The PMOS battery source drawn at twice the width of its reference (schematic and layout) | the model's systematic offset, -0.33 uA against +-0.2 uA |
+| A substrate tie of the bias NMOS row dropped from the layout | DRC, LU.b |
+
+## Unmet and out of reach
+
+- **Input loop peaking (binding, unmet).** At ss_cold and ss_hot the input loop opens within full scale, because the followers run out of headroom at 1.08 V, so the loop bench gives no figure there. The loop is closed from 0 to +0.1 FS at ss_cold and from -0.2 FS to +0.2 FS at ss_hot, and the closed points peak by at most 0.48 dB and 0.33 dB. Where the loop holds full scale the worst is 0.69 dB. Three recorded attempts (the quiescent-current sweep, wider units, NMOS followers with their body on IN) leave ss_cold open (note on the input loop). Beyond the closed span the conducting follower clamps IN, and the function and duty rows are met in both ranges at both slow corners.
+- **Offset stretch (not binding, missed).** -0.485 uA against +-0.4 uA at -20 C.
+
+## Schematic against extracted
+
+The same benches on the schematic, from the session that drew the core (`signoff sim signoff/spordel.toml delay20 delay200 loop --corner tt,ss_cold,ff_cold,ff_hot --samples 0 --schematic` and `signoff sim signoff/spordel.toml offset20 --samples 30 --schematic`, the delay runs with the former time step of the note on the bench time step), against the extracted core in CI:
+
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| Delay, 20 uA range | tt | 3.79 ns | 4.69 ns |
+| Delay, 20 uA range | ss_cold | 6.04 ns | 7.78 ns |
+| Delay, 200 uA range | tt | 1.93 ns | 2.27 ns |
+| Delay, 200 uA range | ss_cold | 3.09 ns | 3.84 ns |
+| Offset, mean minus 3 sigma | tt, -20 C | -0.507 uA (mean -0.004 uA, sigma 0.168 uA) | -0.485 uA (mean -0.091 uA, sigma 0.131 uA) |
+| Offset, mean minus 3 sigma | tt, 110 C | -0.441 uA (mean +0.024 uA, sigma 0.155 uA) | -0.404 uA (mean -0.051 uA, sigma 0.118 uA) |
+| Loop peaking, 20 uA range | tt | 1.00 dB | 0.69 dB |
+| Loop peaking, 200 uA range | tt | 1.71 dB | 0.40 dB |
+| Loop peaking, 200 uA range | ff_cold | 1.27 dB | 0.55 dB |
+| Loop peaking, 200 uA range | ff_hot | 1.92 dB | 0.20 dB |
+
+The extraction adds 409 fF of wiring to the core, 52 fF of it on IN and 51 fF on X, which slows both delays by a fifth to a quarter.
+
+## Plots
+
+![GATE after a 1 uA step at tt](img/delay20.png)
+
+![Delay against overdrive](img/delay_overdrive.png)
+
+![Duty error against duty](img/duty_error.png)
+
+![Offset of the mismatch samples](img/offset_histogram.png)
+
+![cc_core](img/cc_core_layout.png)
+
+![cc_core_dual](img/cc_core_dual_layout.png)
+
+The step, delay and offset plots come from `make plots` and `make model-records`, at the runs named in their titles and in the model records.
