@@ -124,17 +124,35 @@ def plot_delay(out, target):
     plt.close(figure)
 
 
-def plot_duty(out, target):
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.2), sharey=True)
+def read_duty_rows(values):
+    """Duty errors of the transistor duty benches from a sign-off run's values.csv, by range and corner."""
+    points = {}
+    with open(values) as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] not in ("duty_20u", "duty_200u"):
+                continue
+            corner, duty = row["where"].split(" duty=")
+            points.setdefault((row["row"] == "duty_200u", corner), []).append((float(duty), float(row["value"])))
+    if not points:
+        raise SystemExit(f"{values} holds no duty rows")
+    return points
+
+
+def plot_duty(out, target, values=None):
+    transistors = read_duty_rows(values) if values else {}
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for range200, axis in zip((0, 1), axes):
         for corner in CORNERS:
             duty, error = read_record(corner_folder(out, corner), range200)
-            axis.plot(duty, error, ".", markersize=1.5, label=corner)
+            line, = axis.plot(duty, abs(error), ".", markersize=1.5, label=f"{corner} model")
+            if (bool(range200), corner) in transistors:
+                axis.plot(*zip(*transistors[(bool(range200), corner)]), "o", color=line.get_color(),
+                          markerfacecolor="none", markersize=4, label=f"{corner} transistors")
         axis.set_xlabel("Duty (%)")
-        axis.set_title(f"{200 if range200 else 20} uA range, model, 1000 periods")
+        axis.set_title(f"{200 if range200 else 20} uA range")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("Duty error (pts)")
-    axes[1].legend(fontsize=7, markerscale=5)
+    axes[1].legend(fontsize=6, markerscale=2, ncol=2)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     plt.close(figure)
@@ -146,13 +164,14 @@ def main():
     parser.add_argument("--name", required=True, help="how the tables name the run")
     parser.add_argument("--tables", default="doc/notes/model-records.md")
     parser.add_argument("--images", default="doc/img")
+    parser.add_argument("--values", help="values.csv of a sign-off run, for the transistor duty errors")
     args = parser.parse_args()
     out = Path(args.out).resolve()
     images = ROOT / args.images
     images.mkdir(parents=True, exist_ok=True)
     write_tables(out, args.name, ROOT / args.tables)
     plot_delay(out, images / "delay_overdrive.png")
-    plot_duty(out, images / "duty_error.png")
+    plot_duty(out, images / "duty_error.png", args.values)
     return 0
 
 
