@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from model import blocks, comparator, mismatch
-from model.meter import format_figure
+from model.meter import emit
 from model.spice import Cells, SimulationError
 
 STEPS = {0: 1e-6, 1: 10e-6}  # the delay rows' steps
@@ -62,9 +62,7 @@ def main(argv=None):
     except (SimulationError, comparator.NoDecision, blocks.Undecided) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(format_figure(name, value))
-    return 0
+    return emit(figures)
 
 
 if __name__ == "__main__":

@@ -421,18 +421,24 @@ def format_figure(name, value):
     return f"{name} = {float(value):.9g}"
 
 
-def main(argv=None):
-    try:
-        figures = run(sys.argv[1:] if argv is None else argv)
-        for value in figures.values():
-            if not math.isfinite(value):
-                raise MeterError("a figure came out not finite")
-    except MeterError as error:
-        print(f"error: {error}", file=sys.stderr)
+def emit(figures):
+    """Print the figures as name = value; a figure that is not finite prints nothing and fails."""
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        print(f"error: not finite: {', '.join(bad)}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(format_figure(name, value))
     return 0
+
+
+def main(argv=None):
+    try:
+        figures = run(sys.argv[1:] if argv is None else argv)
+    except MeterError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return emit(figures)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 
 from model import blocks, comparator, records
 from model.bench import STEPS, characterise
-from model.meter import format_figure
+from model.meter import emit
 from model.spice import Cells, SimulationError
 
 OVERDRIVES = {
@@ -81,9 +81,7 @@ def main():
     except (SimulationError, comparator.NoDecision) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(format_figure(name, value))
-    return 0
+    return emit(figures)
 
 
 if __name__ == "__main__":
