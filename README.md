@@ -31,7 +31,7 @@ The input node drives a CMOS inverter whose output X hangs the gates of a comple
 
 ## Results
 
-Every figure below comes from the CI run of CIRUN on a clean clone (`make test`, which runs `signoff run` on each configuration in `signoff/`), with the drawn core extracted (capacitance only) in every bench, and ls_hv and drv_hv as schematics with estimated loads on Y and GATE. Each is the worst over the five locked corners, and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C. [The datasheet](doc/datasheet.md) gives both ranges side by side, the model's figures, the second channel and every row of our own.
+Every figure below comes from the CI run of 5f9323e on a clean clone (`make test`, which runs `signoff run` on each configuration in `signoff/`), with the drawn core extracted (capacitance only) in every bench, and ls_hv and drv_hv as schematics with estimated loads on Y and GATE. Each is the worst over the five locked corners, and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C. [The datasheet](doc/datasheet.md) gives both ranges side by side, the model's figures, the second channel and every row of our own.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from the CI run of CIRUN on a clean clone (`make test`,
 | Duty error, 200 uA range | 2 pts | 1.01 pts | ss_cold, 10 % | extracted | met |
 | Core power, +1 uA in | 300 uW | 107.7 uW | tt | extracted | met |
 | Input loop peaking | 3 dB | 0.69 dB where the loop holds full scale | tt, 20 uA range | extracted | no figure at ss_cold and ss_hot, pending, out of reach after three attempts |
-| Model against transistors, 1 uA delay | 20 % | 3.7 % (model 4.51 ns, transistors 4.69 ns) | tt | model and extracted | met |
+| Model against transistors, 1 uA delay | 20 % | 3.9 % (model 4.51 ns, transistors 4.69 ns) | tt | model and extracted | met |
 | Systematic offset from the model (own row) | +-0.2 uA | -0.076 uA | tt | model | met |
 | Power-up, GATE high with VDD below 0.7 V (own row) | 0 events | 0 | every corner | extracted | met |
 | IN with EN low (own row) | 150 mV | 102.6 mV | ss_hot, 200 uA range | extracted | met |
@@ -125,7 +125,7 @@ Other targets:
 | `make iq-sweep` | The follower quiescent-current sweep (note on the follower quiescent current). |
 | `make loop-attempts` | The recorded attempts at the slow-corner loop, on copies of the project (note on the input loop). |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. CITIME
+CI runs `.ci/run`, which installs what it uses and calls `make test`. On a fresh clone of 5f9323e with an empty HOME it took 16 min 27 s (987 s wall) on 8 cores, with no other load. The chain's benches took 536 s and its two planted faults 127 s, the two-channel chain 271 s, and the core and the pair of cores under half a minute each. This is the run that every figure of the results table comes from.
 
 ## Files
 

@@ -38,26 +38,27 @@ The figures below hold over these conditions. The five locked corners are tt (1.
 - **Model**: the Python model of the model note, with its parameters from block simulations of the extracted core at the same corner.
 - **Schematic**: every block as a schematic, with estimated wire loads.
 
-Unless a row says otherwise, the figures come from the CI run of CIRUN on a clean clone (`make test`). A figure is the worst over the five locked corners, and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C.
+Unless a row says otherwise, the figures come from the CI run of 5f9323e on a clean clone (`make test`). A figure is the worst over the five locked corners, and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C.
 
 ## Characteristics
 
 | Parameter | Condition | 20 uA range | 200 uA range | Limit | Source |
 |---|---|---|---|---|---|
+| Function: sawtooth, EN steps at +FS and +1.8 FS, slow crossing with noise | every corner | 0 wrong periods | 0 wrong periods | 0 | extracted |
 | Delay, input zero crossing to GATE at VDDH/2 | +-1 uA (20 uA range), +-10 uA (200 uA range), worst corner | 7.78 ns (ss_cold) | 3.84 ns (ss_cold) | 15 ns, 6 ns (stretch 8 ns on the 20 uA range) | extracted |
 | Delay at tt | as above | 4.69 ns | 2.27 ns | | extracted |
 | Delay at tt, model | as above | 4.51 ns | 2.33 ns | | model |
 | GATE rise and fall, 10 to 90 % | VDDH 3.0 V, slow corners | 0.56 ns (ss_hot) | | 2 ns | extracted core, driver schematic |
 | Offset, mean plus and minus 3 sigma | tt, -20 C | -0.485 uA (mean -0.091 uA, sigma 0.131 uA) | -3.69 uA (mean -0.51 uA, sigma 1.06 uA) | +-1 uA on the 20 uA range (stretch +-0.4 uA), none on the 200 uA range | extracted |
 | Offset, mean plus and minus 3 sigma | tt, 110 C | -0.404 uA (mean -0.051 uA, sigma 0.118 uA) | -3.28 uA (mean -0.53 uA, sigma 0.92 uA) | as above | extracted |
-| Offset, model | tt, 27 C | -0.076 uA, sigma 0.170 uA | -0.26 uA, sigma 1.23 uA | | model |
+| Offset, model | tt, 27 C | -0.076 uA, sigma 0.170 uA | -0.25 uA, sigma 1.23 uA | | model |
 | Hysteresis, between the two trips | tt, model | 0.37 uA | 2.30 uA | | model |
 | Duty error, 2 MHz sawtooth over full scale | 10, 50 and 90 % duty | 2.61 pts (ss_cold, 90 %) | 1.01 pts (ss_cold, 10 %) | 5 pts, 2 pts | extracted |
 | Core supply power | +1 uA in, 20 uA range, tt | 107.7 uW | | 300 uW | extracted |
 | Input loop peaking | DC inputs 0 to +-1.8 FS | 0.69 dB (tt), no figure at ss_cold and ss_hot | 0.55 dB (ff_cold) | 3 dB | extracted |
 | Input-referred noise, rms, estimate | zero input, tt | 8.6 nA | 57.5 nA | | model bench's noise run on the extracted core (estimate) |
 | Follower quiescent current per unit, NMOS / PMOS | balance, tt | 0.47 / 0.28 uA | | | model |
-| Model against transistors, 1 uA delay | tt | 3.7 % | | 20 % | model and extracted |
+| Model against transistors, 1 uA delay | tt | 3.9 % | | 20 % | model and extracted |
 
 - The offset is the mean of the rising and falling trip currents, so the hysteresis does not move it. The 200 uA range's offset comes from the bench `offset200` of the model-records configuration, outside CI (`signoff sim records/model.toml offset200 --corner tt -j 4`), which ramps at 60 nA/ns over +-30 uA. No row of the specification holds it. Its duty rows hold its effect on the duty. The model's spread is a sum of threshold errors over the devices that set the decision (model note). It is higher than the 30-sample spread of the single channel and close to that of each channel of the pair (0.15 uA to 0.19 uA, below).
 - The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The hysteresis current (about 0.2 uA and 1.4 uA) is set against them.
@@ -69,12 +70,12 @@ The input steps from minus to plus the overdrive and back, with 1 ns edges, as i
 
 | Overdrive | 20 uA range, model | 20 uA range, transistors | Overdrive | 200 uA range, model | 200 uA range, transistors |
 |---|---|---|---|---|---|
-| 0.3 uA | 7.90 ns | 9.55 ns | 3 uA | 2.88 ns | 3.00 ns |
+| 0.3 uA | 7.89 ns | 9.55 ns | 3 uA | 2.87 ns | 3.00 ns |
 | 1 uA | 4.51 ns | 4.69 ns | 10 uA | 2.33 ns | 2.27 ns |
 | 5 uA | 2.90 ns | 2.91 ns | 50 uA | 1.93 ns | 1.79 ns |
-| 20 uA | 2.30 ns | 2.26 ns | 200 uA | 1.85 ns | 1.60 ns |
+| 20 uA | 2.29 ns | 2.26 ns | 200 uA | 1.79 ns | 1.60 ns |
 
-At tt, from `make model-records` (model records, which give every corner). The model is within 17 % of the transistors at every compared point at tt, and within 4 % at 1 uA.
+At tt, from `make model-records` with the model of 6a53719 (the note on the model records gives every corner). The model is within 18 % of the transistors at every compared point at tt, and within 4 % at 1 uA. Its worst is 32 % at full scale on the 200 uA range at ss_cold, where the followers clamp (model note, accuracy).
 
 ## Rows of our own
 
@@ -154,4 +155,4 @@ The extraction adds 409 fF of wiring to the core, 52 fF of it on IN and 51 fF on
 
 ![cc_core_dual](img/cc_core_dual_layout.png)
 
-The step, delay and offset plots come from `make plots` and `make model-records`, at the runs named in their titles and in the model records.
+The step and offset plots come from `make plots` (delay20 and offset20 at tt, drawn core extracted), whose offset samples give the same -0.485 uA as the CI run of 5f9323e. The delay and duty plots come from `make model-records` with the model of 6a53719, the duty plot's transistor points from the duty rows of the CI run of 5f9323e (absolute errors, as the duty meter prints them).
