@@ -85,7 +85,7 @@ Latch-up and wide metal: every NMOS row has a substrate tie along its whole rail
 
 cc_core_dual holds the peak and the valley channel, two complete cores that share only VDD and VSS, drawn by `layout/cc_core_dual.py` from the core's script. The valley channel is mirrored below the peak channel, so the two meet at their VSS rails (note on the rails of the two-channel core). The pair is 88.2 um by 149.6 um, with 0.09 fF of coupling between the channels. `signoff/cc_core_dual.toml` signs it off with the peak channel's core delay and a count of the valley channel's edges, and `signoff/spordel_dual.toml` runs the two-channel chain on it (note on the second channel).
 
-![cc_core, drawn](doc/img/cc_core_layout.png)
+![cc_core_dual, drawn](doc/img/cc_core_dual_layout.png)
 
 ## Planted faults
 
@@ -97,7 +97,7 @@ cc_core_dual holds the peak and the valley channel, two complete cores that shar
 
 ## Status
 
-Every part of the specification is built: the chain, the drawn core, the model, the datasheet and the second channel with its drawn pair of cores. Every row is met at every corner except the input loop peaking, which has no figure at ss_cold and ss_hot because the loop opens within full scale for want of follower headroom. Three attempts are recorded in the note on the input loop, and the row stands in `signoff/pending` with its best figure. The design notes in `doc/notes/` record each failure met on the way and the choices made, and `doc/design_review.rst` lists the faults found in the plan with the bench that covers each one. The crossings outside CI are in the note on the crossings.
+The chain, the drawn core, the model, the datasheet and the second channel with its drawn pair of cores are built. The one part of the specification that the project does not keep is a script of its own for two of the kit's layout rules, for the reason given under Layout. Every binding row is met at every corner except the input loop peaking, which has no figure at ss_cold and ss_hot because the loop opens within full scale for want of follower headroom. Three attempts are recorded in the note on the input loop, and the row stands in `signoff/pending` with its best figure. The offset stretch row is missed (-0.485 uA against 0.4 uA) and gates nothing. The design notes in `doc/notes/` record each failure met on the way and the choices made, and `doc/design_review.rst` lists the faults found in the plan with the bench that covers each one. The crossings outside CI are in the note on the crossings.
 
 ## Sign-off
 
