@@ -8,6 +8,6 @@ A battery source that is too strong does two things that nearly cancel on the 20
 
 ## Fix
 
-We screened four slips on the schematic with the model's static tables alone (XPB at twice the width, XNB at twice the width, and two of the four PMOS or NMOS replicas left out). XPB at 8 um (twice XPREF) moved the offset to -0.33 uA and XNB at 4 um to +0.28 uA. We planted XPB at 8 um in the schematic and the layout alike (battery-ratio patch). On the extracted core at tt the model bench gives an offset of -0.327 uA and an NMOS quiescent current of 0.84 uA, so model_offset fails. model_agreement does not move (5.9 % with the fault, 3.7 % without), because the model reads its tables from the same faulty netlist.
+We screened four slips on the schematic with the model's static tables alone (XPB at twice the width, XNB at twice the width, and two of the four PMOS or NMOS replicas left out). XPB at 8 um (twice XPREF) moved the offset to -0.33 uA and XNB at 4 um to +0.28 uA. We planted XPB at 8 um in the schematic and the layout alike (battery-ratio patch). In the fault check of the CI run of 5f9323e the model bench gives an offset of -0.328 uA and an NMOS quiescent current of 0.84 uA on the extracted core at tt, so model_offset fails. model_agreement barely moves (6.2 % with the fault, 3.9 % without), because the model reads its tables from the same faulty netlist.
 
-Runs: model bench on the extracted core at tt (`signoff sim signoff/spordel.toml model --corner tt`), with and without the patch.
+Runs: model bench on the extracted core at tt (`signoff sim signoff/spordel.toml model --corner tt`) with each candidate patch, on the model as it was before its IN grid was widened, and the fault check of the CI run of 5f9323e.
