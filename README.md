@@ -97,7 +97,7 @@ cc_core_dual holds the peak and the valley channel, two complete cores that shar
 
 ## Status
 
-The chain, the drawn core, the model, the datasheet and the second channel with its drawn pair of cores are built. The one part of the specification that the project does not keep is a script of its own for two of the kit's layout rules, for the reason given under Layout. Every binding row is met at every corner except the input loop peaking, which has no figure at ss_cold and ss_hot because the loop opens within full scale for want of follower headroom. Three attempts are recorded in the note on the input loop, and the row stands in `signoff/pending` with its best figure. The offset stretch row is missed (-0.485 uA against 0.4 uA) and gates nothing. The design notes in `doc/notes/` record each failure met on the way and the choices made, and `doc/design_review.rst` lists the faults found in the plan with the bench that covers each one. The crossings outside CI are in the note on the crossings.
+The chain, the drawn core, the model, the datasheet and the second channel with its drawn pair of cores are built. The one part of the specification that the project does not keep is a script of its own for two of the kit's layout rules, for the reason given under Layout. It stands in `signoff/pending` with that reason. Every binding row is met at every corner except the input loop peaking, which has no figure at ss_cold and ss_hot because the loop opens within full scale for want of follower headroom. Three attempts are recorded in the note on the input loop, and the row stands in `signoff/pending` with its best figure. The offset stretch row is missed (-0.485 uA against 0.4 uA) and gates nothing. The design notes in `doc/notes/` record each failure met on the way and the choices made, and `doc/design_review.rst` lists the faults found in the plan with the bench that covers each one. The crossings outside CI are in the note on the crossings.
 
 ## Sign-off
 
