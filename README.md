@@ -83,7 +83,7 @@ cc_core is drawn by `layout/cc_core.py` with gdstk, with the transistors and MIM
 
 Latch-up and wide metal: every NMOS row has a substrate tie along its whole rail, so every N+ area is within one device height of a tie, far inside the 20 um of LU.b, and the wide lines (the Metal1 rails, the Metal3 supply trunks and the MIM plates) keep the kit's wide-line spacing. The specification asks for a script of our own that measures both rules. The project keeps none, because the sign-off's DRC runs the kit's full deck, which holds LU.b and the wide-line rules of Metal1 to Metal5 and TopMetal2, and the project keeps no second checker of what the sign-off checks. The planted layout fault below drops a substrate tie and is caught by that deck.
 
-cc_core_dual holds the peak and the valley channel, two complete cores that share only VDD and VSS, drawn by `layout/cc_core_dual.py` from the core's script. The valley channel is mirrored below the peak channel, so the two meet at their VSS rails (note on the rails of the two-channel core). The pair is 88.2 um by 149.6 um, with 0.09 fF of coupling between the channels. `signoff/cc_core_dual.toml` signs it off with the peak channel's core delay and a count of the valley channel's edges, and `signoff/spordel_dual.toml` runs the two-channel chain on it (note on the second channel).
+cc_core_dual holds the peak and the valley channel, two complete cores that share only VDD and VSS, drawn by `layout/cc_core_dual.py` from the core's script. The valley channel is mirrored below the peak channel, so the two meet at their VSS rails (note on the rails of the two-channel core). The pair is 88.2 um by 149.6 um, with 0.09 fF of coupling between the channels in its extracted netlist (`signoff run signoff/cc_core_dual.toml`). `signoff/cc_core_dual.toml` signs it off with the peak channel's core delay and a count of the valley channel's edges, and `signoff/spordel_dual.toml` runs the two-channel chain on it (note on the second channel).
 
 ![cc_core_dual, drawn](doc/img/cc_core_dual_layout.png)
 
