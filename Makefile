@@ -17,10 +17,10 @@ setup:
 	$(PYTHON_EXE) -m pip install --no-cache-dir --quiet $$(grep -i '^gdstk' requirements.txt)
 
 # MAIN JOB
-function: setup
+function: setup layout
 	signoff sim signoff/spordel.toml function --corner tt
 
-sim: setup
+sim: setup layout
 	signoff sim signoff/spordel.toml $(BENCH) --corner $(CORNER)
 
 # DESIGN DATA
