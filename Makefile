@@ -39,7 +39,7 @@ plots: setup layout
 
 # LAYOUT
 layout: setup
-	$(PYTHON_EXE) layout/cc_core.py --out build/gds/cc_core.gds
+	$(PYTHON_EXE) layout/cc_core.py --out build/gds/cc_core.gds --wells bench/cc_core_wells.spice
 	$(PYTHON_EXE) layout/cc_core_dual.py --out build/gds/cc_core_dual.gds
 
 layout-png: setup

@@ -29,6 +29,11 @@ XDUT in range en ibias a vdd 0 cc_core
 XLOADP a_n a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; input inverter of ls_hv
 XLOADN a_n a 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
+* WELL LOADS
+* The drawn core's n-wells on IN and X, which its extracted netlist leaves out.
+.include cc_core_wells.spice
+XWELLS in xdut.x 0 cc_core_wells
+
 * A falls when the input turns positive, so the delay meter gets its complement.
 .control
 save i(vmeas) v(a) v(vdd)

@@ -42,8 +42,16 @@ XLOADN1 a1_n a1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XLOADP2 a2_n a2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XLOADN2 a2_n a2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
+* WELL LOADS
+* The n-wells of both drawn cores on IN and X, which the extracted netlist leaves out.
+.include cc_core_wells.spice
+XWELLS1 in1 xdut.xcore1_x 0 cc_core_wells
+XWELLS2 in2 xdut.xcore2_x 0 cc_core_wells
+
 * A1 falls when the input turns positive, so the delay meter gets its complement. The edges of A2
-* are counted from 250 ns on, where channel 1 has settled, as crossings of VDD/2.
+* are counted from 250 ns on, where channel 1 has settled, as crossings of VDD/2. Channel 2 is held
+* negative, so A2 must also stay high: an A2 below 90 % of VDD there counts as one more edge, so that
+* an A2 stuck low cannot pass.
 .control
 save i(vmeas1) v(a1) v(a2) v(in2) v(vdd)
 tran 0.02n 1100n 0 0.2n
@@ -55,8 +63,13 @@ wrdata wave.txt i(vmeas1) a1_bar v(vdd)
 let a2_high = v(a2) gt v(vdd)/2
 let last = length(a2_high) - 1
 let a2_changes = abs(a2_high[1,last] - a2_high[0,last-1]) * (time[1,last] ge 250n)
-let a2_edges = mean(a2_changes) * length(a2_changes)
 meas tran a2_min min v(a2) from=250n to=1100n
+let a2_crossings = mean(a2_changes) * length(a2_changes)
+let vdd_level = vecmax(v(vdd))
+let a2_edges = a2_crossings
+if a2_min lt 0.9*vdd_level
+  let a2_edges = a2_crossings + 1
+end
 meas tran a2_max max v(a2) from=250n to=1100n
 meas tran in2_min min v(in2) from=250n to=1100n
 meas tran in2_max max v(in2) from=250n to=1100n

@@ -40,3 +40,9 @@ XSWITCH2 0 gate2 0 0 sg13_hv_nmos w=200u l=0.45u ng=20
 
 * CHIP
 XDUT in1 range1 en1 ibias1 gate1 in2 range2 en2 ibias2 gate2 vdd vddh 0 spordel_dual
+
+* WELL LOADS
+* The n-wells of both drawn cores on IN and X, which the extracted netlist leaves out.
+.include cc_core_wells.spice
+XWELLS1 in1 xdut.xcores.xcore1_x 0 cc_core_wells
+XWELLS2 in2 xdut.xcores.xcore2_x 0 cc_core_wells

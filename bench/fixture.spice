@@ -22,3 +22,8 @@ CSOURCE in ref 50f
 * CHIP
 XDUT in range en ibias gate vdd vddh 0 spordel
 XSWITCH 0 gate 0 0 sg13_hv_nmos w=200u l=0.45u ng=20
+
+* WELL LOADS
+* The drawn core's n-wells on IN and X, which its extracted netlist leaves out.
+.include cc_core_wells.spice
+XWELLS in xdut.xcore.x 0 cc_core_wells

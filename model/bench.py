@@ -36,6 +36,7 @@ def predict(stage, back):
     figures["c_in_ff"] = stage.c_in * 1e15
     figures["c_x_ff"] = stage.c_x * 1e15
     figures["c_miller_ff"] = stage.c_miller * 1e15
+    figures["gate_share"] = stage.gate_fit
     return figures
 
 

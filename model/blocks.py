@@ -1,4 +1,5 @@
 import re
+import sys
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -37,6 +38,7 @@ class Stage:
     c_x: float = 0.0                   # X to ground, follower gate network included
     gate_share: float = 1.0            # part of a fast X step that reaches the follower gates at once
     gate_tau: float = 0.0              # the rest follows with this time constant
+    gate_fit: float = 1.0              # share as fitted, before it is held to 1
     start: dict = field(default_factory=dict)
 
     @property
@@ -198,7 +200,11 @@ def small_signal(cells, stage, state, v_in, v_x):
     share = high / low
     if not (1e-10 < tau < 1e-7 and 0 < share <= 1.05):
         raise SimulationError(f"follower gates do not follow X as a lead-lag: tau {tau:.3g} s, share {share:.3g}")
+    # A share a little above 1 is fitting noise and is taken as 1, with a note; beyond 1.05 the fit fails above.
+    if share > 1.0:
+        print(f"note: range200={stage.range200}: fitted gate share {share:.4f} taken as 1", file=sys.stderr)
     stage.gate_tau = tau
+    stage.gate_fit = share
     stage.gate_share = min(share, 1.0)
     return stage
 

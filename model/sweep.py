@@ -11,29 +11,44 @@ OVERDRIVES = {
     1: (0.1e-6, 0.3e-6, 1e-6, 2e-6, 3e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6),
 }
 TRANSISTOR_OVERDRIVES = {0: (0.3e-6, 1e-6, 5e-6, 20e-6), 1: (3e-6, 10e-6, 50e-6, 200e-6)}
-UNDECIDED = "none"  # GATE did not follow the step
+IN_BAND = "band"  # GATE did not follow a step that stays inside the hysteresis band
+
+
+def band_reach(stage):
+    """Largest overdrive whose step from -overdrive to +overdrive misses a trip point of the model."""
+    trips = comparator.offset(stage)
+    return max(trips["trip_rise"], -trips["trip_fall"])
 
 
 def delays(cells, stage, back):
+    """Model and transistor delays per overdrive. Only a step inside the band may go undecided."""
+    reach = band_reach(stage)
     rows = []
     for overdrive in OVERDRIVES[stage.range200]:
+        inside = overdrive <= reach
         try:
             model = comparator.delay(stage, back, overdrive)["delay"]
-        except comparator.NoDecision:
-            model = UNDECIDED
+        except comparator.NoDecision as error:
+            if not inside:
+                raise comparator.NoDecision(f"model, {overdrive * 1e6:g} uA outside the band of "
+                                            f"{reach * 1e6:.3f} uA: {error}") from None
+            model = IN_BAND
         transistors = None
         if overdrive in TRANSISTOR_OVERDRIVES[stage.range200]:
             try:
                 transistors = blocks.transistor_delay(cells, stage.range200, overdrive)["delay_ns"] * 1e-9
-            except blocks.Undecided:
-                transistors = UNDECIDED
+            except blocks.Undecided as error:
+                if not inside:
+                    raise SimulationError(f"transistors, {overdrive * 1e6:g} uA outside the model's band of "
+                                          f"{reach * 1e6:.3f} uA: {error}") from None
+                transistors = IN_BAND
         rows.append((stage.range200, overdrive, model, transistors))
     return rows
 
 
 def written(delay):
-    if delay is None or delay == UNDECIDED:
-        return "" if delay is None else UNDECIDED
+    if delay is None or delay == IN_BAND:
+        return "" if delay is None else IN_BAND
     return f"{delay * 1e9:.4f}"
 
 

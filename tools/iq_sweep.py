@@ -37,9 +37,9 @@ OFFSET_AFTER = 150e-9
 
 # SWEEP
 IQ_UA = (0.25, 0.5, 1.0, 2.0)
-DRAWN_IQ_UA = 0.5  # 2 uA battery current over four replica units in ip/cc_input.spice
+DRAWN_IQ_UA = 0.25  # 1 uA battery current over four replica units in ip/cc_input.spice
 DRAWN_BATTERY = {
-    "XPB": "XPB GN VBP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2",
+    "XPB": "XPB GN VBP VDD VDD sg13_lv_pmos w=4u l=0.5u",
     "XNB": "XNB GP VBN VSS VSS sg13_lv_nmos w=2u l=1u",
 }
 LOOP_POINTS = (("zero", 0.0), ("plus_0.1fs", 0.1), ("minus_0.1fs", -0.1), ("plus_0.2fs", 0.2),
@@ -94,16 +94,14 @@ class Run:
 def battery_lines(iq):
     """XPB and XNB scaled with Iq in whole fingers of their drawn width where possible."""
     scale = iq / DRAWN_IQ_UA
-    if scale not in (0.5, 1, 2, 4):
+    if scale not in (1, 2, 4, 8):
         raise SweepError(f"Iq {iq} uA is not a width step of the battery sources")
-    pmos_fingers = int(2 * scale)
-    nmos_fingers = max(1, int(scale))
-    nmos_width = 2 * scale
+    fingers = int(scale)
     current = 4 * iq
     return {
-        "XPB": f"XPB GN VBP VDD VDD sg13_lv_pmos w={4 * pmos_fingers:g}u l=0.5u ng={pmos_fingers}"
+        "XPB": f"XPB GN VBP VDD VDD sg13_lv_pmos w={4 * fingers:g}u l=0.5u ng={fingers}"
                f"  ; {current:g} uA, {scale:g} times PREF",
-        "XNB": f"XNB GP VBN VSS VSS sg13_lv_nmos w={nmos_width:g}u l=1u ng={nmos_fingers}"
+        "XNB": f"XNB GP VBN VSS VSS sg13_lv_nmos w={2 * fingers:g}u l=1u ng={fingers}"
                f"  ; {current:g} uA, {scale:g} times NPREF",
     }
 

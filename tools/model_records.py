@@ -51,13 +51,13 @@ def read_record(folder, range200):
 
 
 def cell(value):
-    if value == "none":
-        return "no decision"
+    if value == "band":
+        return "inside the band"
     return f"{float(value):.2f}" if value else ""
 
 
 def number(value):
-    return value not in ("", "none")
+    return value not in ("", "band")
 
 
 # TABLES
@@ -67,8 +67,8 @@ def write_tables(out, run_name, target):
              "# Model records", "",
              "Delay from the model (drawn core extracted, ls_hv and drv_hv schematic) against overdrive, with the "
              f"transistor delay at four overdrives per range, from {run_name}. A blank "
-             "transistor cell was not simulated. 'no decision' means that GATE did not follow the step, because "
-             "the step lies inside the hysteresis band.", ""]
+             "transistor cell was not simulated. 'inside the band' means that GATE did not follow a step that "
+             "does not pass both trip points of the model's hysteresis band. Any other undecided step stops the run.", ""]
     for range200 in (0, 1):
         lines += [f"## {200 if range200 else 20} uA range", "",
                   "| Overdrive (uA) | " + " | ".join(f"{corner} model (ns) | {corner} transistors (ns)" for corner in CORNERS) + " |",
