@@ -26,6 +26,7 @@ VMEAS1 in_source1 in1 0
 RSOURCE1 in1 ref1 100k
 CSOURCE1 in1 ref1 50f
 XSWITCH1 0 gate1 0 0 sg13_hv_nmos w=200u l=0.45u ng=20
+XROUTE1 gate1 0 cparasitic c=20f   ; route from GATE1 to the switch, outside the IP
 
 * VALLEY CHANNEL
 IBIAS2 vdd ibias2 10u
@@ -37,6 +38,7 @@ VMEAS2 in_source2 in2 0
 RSOURCE2 in2 ref2 100k
 CSOURCE2 in2 ref2 50f
 XSWITCH2 0 gate2 0 0 sg13_hv_nmos w=200u l=0.45u ng=20
+XROUTE2 gate2 0 cparasitic c=20f   ; route from GATE2 to the switch, outside the IP
 
 * CHIP
 XDUT in1 range1 en1 ibias1 gate1 in2 range2 en2 ibias2 gate2 vdd vddh 0 spordel_dual

@@ -22,6 +22,7 @@ CSOURCE in ref 50f
 * CHIP
 XDUT in range en ibias gate vdd vddh 0 spordel
 XSWITCH 0 gate 0 0 sg13_hv_nmos w=200u l=0.45u ng=20
+XROUTE gate 0 cparasitic c=20f   ; route from GATE to the switch, outside the IP
 
 * WELL LOADS
 * The drawn core's n-wells on IN and X, which its extracted netlist leaves out.

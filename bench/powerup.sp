@@ -1,59 +1,14 @@
 Spordel power-up, VDDH first, VDD brown-out and VDD first
-.include ../ip/cc_bias.spice
-.include ../ip/cc_input.spice
-.include ../ip/cc_pushpull.spice
-.include ../ip/cc_inv.spice
-.include ../ip/ls_hv.spice
-.include ../ip/drv_hv.spice
-.include ../ip/cc_core.spice
-.include ../ip/spordel.spice
-
-.param range200=0
-.param fs={20u*(1+9*range200)}
-.option method=gear reltol=1e-4
-
-* SUPPLY SEQUENCE
-* VDD edges take 1 us (1.2 V/us at tt) while VDDH is up.
-* 0 to 1.3 us      VDDH rises in 1 us, VDD at 0
-* 1.3 to 2.7 us    VDD rises, GATE goes high
-* 2.7 to 5.4 us    VDD browns out to 0 and returns
-* 5.4 to 7.3 us    VDD falls, then VDDH
-* 7.3 to 9.4 us    VDD rises with VDDH at 0, then VDDH rises
-VDD vdd 0 pwl(0 0 1300n 0 2300n {vdd} 2700n {vdd} 3700n 0 4000n 0 5000n {vdd}
-+ 5400n {vdd} 6400n 0 7300n 0 7800n {vdd})
-VDDH vddh 0 pwl(0 0 1000n {vddh} 6600n {vddh} 7100n 0 8000n 0 9000n {vddh})
-
-* BIAS AND PINS
-* EN is tied to VDD, so the channel is enabled whenever the core is powered.
-* IBIAS keeps its 10 uA while VDD is at 0, as a bias source on another supply would.
-IBIAS vdd ibias 10u
-RRANGE range 0 1k
-REN vdd en 1k
-
-* SOURCE NETWORK
-* The reference follows VDD, as it is taken from the core supply in the chip.
-* The input stays at +FS, so GATE high is correct as soon as VDD is valid.
-BREF ref 0 v=v(vdd)/2
-IIN ref in_source dc {fs}
-VMEAS in_source in 0
-RSOURCE in ref 100k
-CSOURCE in ref 50f
-
-* CHIP
-XDUT in range en ibias gate vdd vddh 0 spordel
-XSWITCH 0 gate 0 0 sg13_hv_nmos w=200u l=0.45u ng=20
-
-* WELL LOADS
-* The drawn core's n-wells on IN and X, which its extracted netlist leaves out.
-.include cc_core_wells.spice
-XWELLS in xdut.xcore.x 0 cc_core_wells
+.param polarity=1
+.include powerup.spice
 
 .control
 save v(gate) v(vdd) v(vddh) i(vddh)
-tran 0.5n 9400n 0 0.5n
+* Both supplies start at 0 with every node, so the start state is definite and no operating point is solved.
+tran 0.5n 9400n 0 0.5n uic
 
 * GATE ONCE VALID
-* GATE must reach 90 % of VDDH after each power-up, else no event count is printed.
+* With +FS in, GATE must reach 90 % of VDDH after each power-up, else no event count is printed.
 let vddh_full = vecmax(v(vddh))
 let gate_valid = 0.9*vddh_full
 meas tran gate_first min v(gate) from=2500n to=2700n

@@ -42,7 +42,7 @@ XMlowcap VDDH vdd_low VDDH VDDH sg13_hv_pmos w=0.5u l=0.45u ng=1   ; about 1.2 f
 XMgoodcap VSS vdd_good VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     ; about 2.3 fF to VSS
 XMholdcap VDDH hold VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1      ; about 2.3 fF to VDDH
 XMgoodn vdd_good vdd_low VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  ; NMOS over three times the PMOS puts the trip near 1 V, so a brown-out is seen early
-XMgoodp vdd_good vdd_low VDDH VDDH sg13_hv_pmos w=0.15u l=0.45u ng=1 ; weak pull-up, only drives the hold inverter
+XMgoodp vdd_good vdd_low VDDH VDDH sg13_hv_pmos w=0.3u l=0.9u ng=1   ; weak pull-up, only drives the hold inverter; the narrowest hv PCell width at twice the length keeps the W/L of 0.15 by 0.45
 XMholdn hold vdd_good VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1    ; small inverter into XMhold
 XMholdp hold vdd_good VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u ng=1  ; PMOS twice the NMOS
 XMhold y_n hold VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1           ; 1 mA at 3.6 V, ss_cold, 5.6 times a fully-on XMp1, so it flips a latch left with GATE high

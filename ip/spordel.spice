@@ -5,7 +5,6 @@ XLS A Y VDD VDDH VSS ls_hv
 XDRV Y GATE VDDH VSS drv_hv
 
 * WIRE LOADS
-* Estimates for the schematic, dropped once the blocks are drawn.
+* Estimate for the schematic of ls_hv, dropped once it is drawn.
 XWY Y VSS cparasitic c=5f
-XWGATE GATE VSS cparasitic c=20f
 .ends spordel

@@ -11,9 +11,7 @@ XLS2 A2 Y2 VDD VDDH VSS ls_hv
 XDRV2 Y2 GATE2 VDDH VSS drv_hv
 
 * WIRE LOADS
-* Estimates for the schematic, as in spordel.
+* Estimates for the schematic of ls_hv, as in spordel.
 XWY1 Y1 VSS cparasitic c=5f
-XWGATE1 GATE1 VSS cparasitic c=20f
 XWY2 Y2 VSS cparasitic c=5f
-XWGATE2 GATE2 VSS cparasitic c=20f
 .ends spordel_dual
