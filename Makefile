@@ -42,11 +42,13 @@ layout: setup
 	$(PYTHON_EXE) layout/cc_core.py --out build/gds/cc_core.gds --wells bench/cc_core_wells.spice
 	$(PYTHON_EXE) layout/cc_core_dual.py --out build/gds/cc_core_dual.gds
 	$(PYTHON_EXE) layout/drv_hv.py --out build/gds/drv_hv.gds
+	$(PYTHON_EXE) layout/ls_hv.py --out build/gds/ls_hv.gds --wells bench/ls_hv_wells.spice
 
 layout-png: setup
 	$(PYTHON_EXE) layout/cc_core.py --out build/gds/cc_core.gds --png doc/img/cc_core_layout.png
 	$(PYTHON_EXE) layout/cc_core_dual.py --out build/gds/cc_core_dual.gds --png doc/img/cc_core_dual_layout.png
 	$(PYTHON_EXE) layout/drv_hv.py --out build/gds/drv_hv.gds --png doc/img/drv_hv_layout.png
+	$(PYTHON_EXE) layout/ls_hv.py --out build/gds/ls_hv.gds --png doc/img/ls_hv_layout.png
 
 # OUTSIDE CI
 # Each block's shortest bench at the crossings that the specification's ranges allow (doc/notes/crossings.md).

@@ -44,7 +44,11 @@ XROUTE2 gate2 0 cparasitic c=20f   ; route from GATE2 to the switch, outside the
 XDUT in1 range1 en1 ibias1 gate1 in2 range2 en2 ibias2 gate2 vdd vddh 0 spordel_dual
 
 * WELL LOADS
-* The n-wells of both drawn cores on IN and X, which the extracted netlist leaves out.
+* The drawn n-wells on signal nets, which the extracted netlists leave out: both cores' on IN and X,
+* both level shifters' on the nodes of their VDD-good references.
 .include cc_core_wells.spice
+.include ls_hv_wells.spice
 XWELLS1 in1 xdut.xcores.xcore1_x 0 cc_core_wells
 XWELLS2 in2 xdut.xcores.xcore2_x 0 cc_core_wells
+XLSWELLS1 xdut.xls1.ref_1 xdut.xls1.ref_2 xdut.xls1.vdd_ref 0 ls_hv_wells
+XLSWELLS2 xdut.xls2.ref_1 xdut.xls2.ref_2 xdut.xls2.vdd_ref 0 ls_hv_wells

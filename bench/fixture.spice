@@ -25,6 +25,9 @@ XSWITCH 0 gate 0 0 sg13_hv_nmos w=200u l=0.45u ng=20
 XROUTE gate 0 cparasitic c=20f   ; route from GATE to the switch, outside the IP
 
 * WELL LOADS
-* The drawn core's n-wells on IN and X, which its extracted netlist leaves out.
+* The drawn n-wells on signal nets, which the extracted netlists leave out: the core's on IN and X,
+* the level shifter's on the nodes of its VDD-good reference.
 .include cc_core_wells.spice
+.include ls_hv_wells.spice
 XWELLS in xdut.xcore.x 0 cc_core_wells
+XLSWELLS xdut.xls.ref_1 xdut.xls.ref_2 xdut.xls.vdd_ref 0 ls_hv_wells

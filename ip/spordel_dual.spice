@@ -9,9 +9,4 @@ XDRV1 Y1 GATE1 VDDH VSS drv_hv
 * VALLEY CHANNEL
 XLS2 A2 Y2 VDD VDDH VSS ls_hv
 XDRV2 Y2 GATE2 VDDH VSS drv_hv
-
-* WIRE LOADS
-* Estimates for the schematic of ls_hv, as in spordel.
-XWY1 Y1 VSS cparasitic c=5f
-XWY2 Y2 VSS cparasitic c=5f
 .ends spordel_dual
