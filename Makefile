@@ -58,9 +58,12 @@ crossings: setup layout
 	signoff sim crossings/spordel_crossings.toml delay20 delay200 loop --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSSINGS_OUT)/spordel
 
 # The model's delay sweep and long PWM records at every locked corner, with their tables and plots (model note).
+# The tables name the run with the commit it ran on, and the duty plot takes the transistor duty rows of the same commit.
+RECORDS_NAME ?= the run of `make model-records` at $(shell git rev-parse --short HEAD)
 model-records: setup layout
-	signoff sim records/model.toml model_records --corner $(LOCKED) -j 3 --out $(RECORDS_OUT)
-	$(PYTHON) tools/model_records.py $(RECORDS_OUT) --name "make model-records"
+	signoff sim records/model.toml model_records --corner $(LOCKED) -j 3 --out $(RECORDS_OUT)/records
+	signoff sim signoff/spordel.toml duty20 duty200 --corner $(LOCKED) -j 3 --out $(RECORDS_OUT)/duty
+	$(PYTHON) tools/model_records.py $(RECORDS_OUT)/records --name "$(RECORDS_NAME)" --values $(RECORDS_OUT)/duty/spec/values.csv
 
 # TESTS
 pytest: setup

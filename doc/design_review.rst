@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth by the benches of the second channel. The last four came from the review of a proposed change to the input stage, which was rejected.
+The plan was reviewed before any circuit was drawn, with only the specification and the plan in hand. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth by the benches of the second channel. Four came from the review of a proposed change to the input stage, which was rejected, and the last six from a reading of the drawn core and its signed figures.
 
-Every covering bench is a deck in ``bench/`` and runs in ``signoff run signoff/spordel.toml``, or for the second channel in ``signoff run signoff/spordel_dual.toml``. A bench that covers a fault runs whether its row is met or not, and unmet rows stand in the pending list.
+The last column names what covers each fault: a bench of a sign-off configuration (which runs whether its row is met or not, with unmet rows in the pending list), a make target outside CI, a pytest case, or nothing yet.
 
 First review
 ------------
@@ -109,7 +109,7 @@ Second review
 Review of the headroom change
 -----------------------------
 
-The first cut left the follower loop open within full scale at ss_cold and ss_hot (DR3). The change put the NMOS battery source on VDDH so that GN could rise above VDD, made the NMOS followers sg13_hv devices or sg13_lv devices in an isolated p-well, and raised the input inverter's trip to about 0.7 VDD. The reviewer had the specification, the plan and the first-cut netlists, and worked by hand calculation and one single-device sweep. Every finding held, and the change was not built.
+The first cut left the follower loop open within full scale at ss_cold and ss_hot (DR3). The change put the NMOS battery source on VDDH so that GN could rise above VDD, made the NMOS followers sg13_hv devices or sg13_lv devices in an isolated p-well, and raised the input inverter's trip to about 0.7 VDD. The review had only the specification, the plan and the first-cut netlists, and worked by hand calculation and one single-device sweep. Every finding held, and the change was not built.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,48 @@ The first cut left the follower loop open within full scale at ss_cold and ss_ho
      - powerup, whose VDD-first sequence holds VDDH at 0, every corner
 
 With both follower gates inside the core rails, full scale at 20 uA per unit needs about 1.46 V of supply against 1.08 V. The loop is therefore closed near zero input only at the slow corners, and the loop_peaking row stays pending there with its attempts named. The duty and function rows at both slow corners judge the recovery from the clamp.
+
+Review of the drawn core
+------------------------
+
+A third reading covered the drawn core, the benches and the signed figures, by reading the code and the kit's extraction rules. It found no fault in the core's circuit, but several figures that rested on loads or checks that were not there. The severities are as the review gave them, and the figures in the failing cases are the review's hand estimates unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - delay20 at ss_cold. The PMOS followers' n-well sits on IN and the replicas' on X, and the kit's Magic extraction has no well capacitance, so roughly 20 fF to 30 fF on IN (hand estimate, against 69.5 fF extracted) and half that on X were in no bench.
+     - medium
+     - ``layout/cc_core.py --wells`` writes each drawn well on a signal net as a capacitor from its area and perimeter with the kit's n-well junction figures (31 fF on IN at 0.6 V). The benches hang them on IN and X, and on the three nodes of the level shifter's reference ladder, each in a well of its own (note on the well loads). The 20 uA delay at ss_cold moved past the 8 ns stretch row, which is printed as missed.
+     - every row of ``signoff run signoff/spordel.toml`` and ``signoff/spordel_dual.toml``, whose fixture carries the wells
+   * - DR17
+     - ls_hv drawn as it stood. XMgoodp was 0.15 um wide, and the kit's pmosHV PCell clamps widths under 0.30 um, so the drawn device would have been twice the schematic's.
+     - medium
+     - XMgoodp is 0.3 um by 0.9 um, the same W/L. The power-up rows were rerun on the schematic before drawing.
+     - lvs of ``signoff run signoff/ls_hv.toml``, and the power-up rows of ``signoff/spordel.toml``
+   * - DR18
+     - Power-up with -FS in. The bench held +FS and counted GATE high only while VDD was below 0.7 V, while the hold releases between 0.75 V and 0.99 V, so a wake-up with GATE high in that window went uncounted. The hold had no mismatch run, and the bench's operating point converged only by ngspice's transient fallback.
+     - medium
+     - A -FS deck in which any GATE high is an error, 10 fixed-seed mismatch samples of the hold at tt and ss_hot with VDDH at 3.0 V for both polarities, and both supplies starting from 0 with ``uic``, so that no operating point is solved.
+     - powerup_negative, powerup_negative_supply_ends, powerup_hold_mismatch and powerup_negative_hold_mismatch in ``signoff/spordel.toml``, and ls_hold_events in ``signoff/ls_hv.toml``
+   * - DR19
+     - Checks that cannot fail. The model's delay sweep took every undecided step for a step inside the hysteresis band, the pair's quiet-channel row counted crossings of A2 only, so an A2 stuck at a rail passed, and a fitted gate share above 1 was clamped to 1 without a word. The Iq sweep stopped at its own guard, which still expected the 0.5 uA battery, and ``make model-records`` did not pass the run name or the transistor duty values that its committed tables and plot carry.
+     - medium
+     - The sweep labels only steps that lie inside the model's band and stops on any other undecided step. The quiet row also counts A2 leaving its rail. The gate share is printed and fails beyond 1.05. The Iq sweep's guard reads today's battery, and ``make model-records`` names its run with the commit and takes the duty values from its own transistor run.
+     - core_dual_quiet_edges in ``signoff/cc_core_dual.toml``; the model bench in ``signoff/spordel.toml`` for the gate share; ``make model-records`` and ``make iq-sweep`` outside CI for the rest
+   * - DR20
+     - Documents. Figures were labelled extracted while ls_hv and drv_hv were schematics, some claims said more than was run (every bench at five corners, the kit's full deck, every row met at the crossings), and some notes leaned on the plan, on machine paths or on unnamed runs.
+     - medium
+     - Every figure names its run and commit, claims are narrowed to what ran, and budgets are stated in the notes themselves. ls_hv and drv_hv are now drawn, so the chain's figures are all extracted.
+     - no run; the README, the datasheet and the notes
+   * - DR21
+     - Shared ideal ground and VDD/2 reference. The driver's gate-current peaks of several mA return through the same VSS as the core, and the bench's source is referred to VDD/2 on the same ideal VDD that sets the trip, so ground bounce, supply ripple and reference error (10 nA per mV through the 100 kOhm source, against 0.2 uA of hysteresis) are in no bench. The sg13_hv gates see up to 3.6 V at the top of the driver supply, against the kit's 3.3 V.
+     - medium
+     - Not built. Benches for a ground path, supply ripple, a fixed reference and device stress are still to come, and the driver gets a ground pin of its own if they show the need.
+     - covered by no bench yet; listed in ``signoff/pending``

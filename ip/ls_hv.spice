@@ -30,10 +30,10 @@ XMref4 VSS VSS vdd_ref vdd_ref sg13_hv_pmos w=0.3u l=2u ng=1      ; vdd_ref is 0
 * VDD-GOOD COMPARATOR
 * vdd_low is pulled up by the reference current and down by XMsense, so with VDD at 0 its
 * only DC state is high and the hold needs nothing from the core domain.
-XMcompare mirror vdd_ref VSS VSS sg13_hv_nmos w=0.6u l=2u ng=1  ; reference current, about 1 uA at tt
+XMcompare mirror vdd_ref VSS VSS sg13_hv_nmos w=0.6u l=1u ng=1  ; reference current; 1 um long so that the drawn detector keeps up with a 1 V/us brown-out
 XMmirror1 mirror mirror VDDH VDDH sg13_hv_pmos w=1u l=1u ng=1   ; diode of the 1 to 1 mirror
 XMmirror2 vdd_low mirror VDDH VDDH sg13_hv_pmos w=1u l=1u ng=1  ; sources the reference current into vdd_low
-XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1       ; 5/6 of XMcompare, so VDD must pass vdd_ref by some tens of mV to release
+XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1      ; 3/4 of XMcompare, so VDD must pass vdd_ref by some tens of mV to release
 
 * HOLD
 * The MOS capacitors pull each hold node toward its VDD-low level while VDDH ramps and the

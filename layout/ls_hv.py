@@ -33,9 +33,9 @@ COLUMNS = [
      ("xmgoodp", "pmosHV", 0.3, 0.9, 1, "vdd_low", "vdd_good", "mos")),
     (None,
      ("xmlowcap", "pmosHV", 0.5, 0.45, 1, "vdd_low", None, "cap")),
-    (("xmsense", "nmosHV", 0.5, 2, 1, "VDD", "vdd_low", "mos"),     # the VDD-good pair side by side,
+    (("xmsense", "nmosHV", 0.45, 1, 1, "VDD", "vdd_low", "mos"),     # the VDD-good pair side by side,
      ("xmmirror2", "pmosHV", 1, 1, 1, "mirror", "vdd_low", "mos")),  # under the mirror pair
-    (("xmcompare", "nmosHV", 0.6, 2, 1, "vdd_ref", "mirror", "mos"),
+    (("xmcompare", "nmosHV", 0.6, 1, 1, "vdd_ref", "mirror", "mos"),
      ("xmmirror1", "pmosHV", 1, 1, 1, "mirror", "mirror", "diode")),
 ]
 # The VDD-good reference: four equal diodes in one orientation at the end of the PMOS row, the first on
@@ -53,8 +53,9 @@ LADDER_BIAS = {"ref_1": "3*vddh/4", "ref_2": "vddh/2", "vdd_ref": "vddh/4"}
 # One Metal3 lane per net between the rows, numbered up from the NMOS row; a net is brought to its lane
 # by a Metal2 drop from each gate pickup and drain strap. The ladder's own nodes stay inside the ladder.
 # Where a column's two gate pickups fall within one drop of each other, the NMOS gate's lane lies below
-# the PMOS gate's: vdd_good under hold under y_latch, VDD and vdd_ref under mirror.
-LANES = {"A": 0, "a_n": 1, "vdd_good": 2, "hold": 3, "y_latch": 4, "y_n": 5, "Y": 6, "vdd_low": 7,
+# the PMOS gate's: vdd_good under hold under y_latch, VDD and vdd_ref under mirror. vdd_low takes a lane
+# whose neighbours end before it begins, because every femtofarad there slows the brown-out hold.
+LANES = {"A": 0, "a_n": 1, "vdd_good": 2, "hold": 3, "vdd_low": 4, "y_n": 5, "Y": 6, "y_latch": 7,
          "VDD": 8, "vdd_ref": 9, "mirror": 10}
 
 # GEOMETRY

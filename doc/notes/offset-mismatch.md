@@ -7,7 +7,7 @@ The offset_20u row missed the specification's 1 uA in the first cut and is now m
 | -20 C | -0.163 uA | 0.315 uA | -1.108 uA |
 | 110 C | -0.225 uA | 0.317 uA | -1.177 uA |
 
-Both parts are over their budgets in the architecture (0.20 uA systematic, 0.18 uA sigma).
+Both parts are over their budgets of 0.20 uA systematic and 0.18 uA sigma, which add up to 0.74 uA at three sigma.
 
 ## Where the offset comes from
 
@@ -40,11 +40,11 @@ Thirty fixed-seed samples per temperature at tt, drawn core extracted, with the 
 | -20 C | -0.091 uA | 0.131 uA | -0.485 uA | +0.303 uA |
 | 110 C | -0.051 uA | 0.118 uA | -0.404 uA | +0.301 uA |
 
-The row is met at both temperatures, with the worst figure of -0.485 uA under the plan's aim of 0.74 uA. The mean is within the architecture's 0.20 uA budget and the sigma within its 0.18 uA. The same run before the hysteresis switches were moved gave -0.514 uA at -20 C (mean -0.041 uA, sigma 0.158 uA) and -0.446 uA at 110 C. The stretch row (0.4 uA) is still missed, by -0.485 uA at -20 C and -0.404 uA at 110 C.
+The row is met at both temperatures, with the worst figure of -0.485 uA under the 0.74 uA of the budgets. The mean is within the 0.20 uA systematic budget and the sigma within the 0.18 uA. The same run before the hysteresis switches were moved gave -0.514 uA at -20 C (mean -0.041 uA, sigma 0.158 uA) and -0.446 uA at 110 C. The stretch row (0.4 uA) is still missed, by -0.485 uA at -20 C and -0.404 uA at 110 C.
 
 ## Core power beside each attempt
 
-The power bench at tt (+1 uA into IN, VDD current less the 10 uA bias):
+The power bench at tt (+1 uA into IN, the whole VDD current, the 10 uA bias current included):
 
 | Design | Core power at tt | Run |
 |---|---|---|
