@@ -63,7 +63,7 @@ RECORDS_NAME ?= the run of `make model-records` at $(shell git rev-parse --short
 model-records: setup layout
 	signoff sim records/model.toml model_records --corner $(LOCKED) -j 3 --out $(RECORDS_OUT)/records
 	signoff sim signoff/spordel.toml duty20 duty200 --corner $(LOCKED) -j 3 --out $(RECORDS_OUT)/duty
-	$(PYTHON) tools/model_records.py $(RECORDS_OUT)/records --name "$(RECORDS_NAME)" --values $(RECORDS_OUT)/duty/spec/values.csv
+	$(PYTHON) tools/model_records.py $(RECORDS_OUT)/records --name '$(RECORDS_NAME)' --values $(RECORDS_OUT)/duty/spec/values.csv
 
 # TESTS
 pytest: setup

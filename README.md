@@ -31,42 +31,46 @@ The input node drives a CMOS inverter whose output X hangs the gates of a comple
 
 ## Results
 
-Every figure below comes from the CI run of 5f9323e on a clean clone (`make test`, which runs `signoff run` on each configuration in `signoff/`), with the drawn core extracted (capacitance only) in every bench, and ls_hv and drv_hv as schematics with estimated loads on Y and GATE. Each is the worst over the five locked corners, and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C. [The datasheet](doc/datasheet.md) gives both ranges side by side, the model's figures, the second channel and every row of our own.
+Every figure below comes from `signoff run` on each configuration in `signoff/` at 132b609, with every block extracted (capacitance only) and the drawn n-wells on signal nets as loads (note on the well loads). Later commits change only documents, tools, row descriptions and the pending list. Each figure is the worst over the corners that its row runs at (the five locked corners unless the row says otherwise), and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C. [The datasheet](doc/datasheet.md) gives both ranges side by side, the model's figures, the second channel and every row of our own.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
 | Function, typical corner | 0 wrong periods | 0 | tt, both ranges | extracted | met |
 | Function, every corner | 0 wrong periods | 0 | every corner, both ranges | extracted | met |
-| Delay, 20 uA range, +-1 uA | 15 ns | 7.78 ns | ss_cold | extracted | met |
-| Delay, 20 uA range, stretch | 8 ns | 7.78 ns | ss_cold | extracted | met |
-| Delay, 200 uA range, +-10 uA | 6 ns | 3.84 ns | ss_cold | extracted | met |
-| Gate rise and fall, 10 to 90 %, 3.0 V | 2 ns | 0.56 ns | ss_hot | extracted core, driver schematic | met |
+| Delay, 20 uA range, +-1 uA | 15 ns | 8.36 ns | ss_cold | extracted | met |
+| Delay, 20 uA range, stretch | 8 ns | 8.36 ns | ss_cold | extracted | missed (stretch row, not binding) |
+| Delay, 200 uA range, +-10 uA | 6 ns | 4.15 ns | ss_cold | extracted | met |
+| Gate rise and fall, 10 to 90 %, 3.0 V | 2 ns | 0.55 ns | ss_hot (run at the slow corners) | extracted | met |
 | Offset, 20 uA range | +-1 uA | -0.485 uA (mean -0.091 uA, sigma 0.131 uA) | tt, -20 C | extracted | met |
 | Offset, stretch | +-0.4 uA | -0.485 uA | tt, -20 C | extracted | missed (stretch row, not binding) |
-| Duty error, 20 uA range | 5 pts | 2.61 pts | ss_cold, 90 % | extracted | met |
+| Duty error, 20 uA range | 5 pts | 2.67 pts | ss_cold, 90 % | extracted | met |
 | Duty error, 200 uA range | 2 pts | 1.01 pts | ss_cold, 10 % | extracted | met |
-| Core power, +1 uA in | 300 uW | 107.7 uW | tt | extracted | met |
-| Input loop peaking | 3 dB | 0.69 dB where the loop holds full scale | tt, 20 uA range | extracted | no figure at ss_cold and ss_hot, pending, out of reach after three attempts |
-| Model against transistors, 1 uA delay | 20 % | 3.9 % (model 4.51 ns, transistors 4.69 ns) | tt | model and extracted | met |
+| Core power, +1 uA in | 300 uW | 107.7 uW | tt (run at tt only) | extracted | met |
+| Input loop peaking | 3 dB | 0.85 dB where the loop holds full scale | tt, 20 uA range | extracted | no figure at ss_cold and ss_hot, pending, out of reach after three attempts |
+| Model against transistors, 1 uA delay | 20 % | 3.8 % (model 4.70 ns, transistors 4.88 ns) | tt (run at tt only) | model and extracted | met |
 | Systematic offset from the model (own row) | +-0.2 uA | -0.076 uA | tt | model | met |
-| Power-up, GATE high with VDD below 0.7 V (own row) | 0 events | 0 | every corner | extracted | met |
+| Power-up, GATE high with VDD below 0.7 V, +FS in (own row) | 0 events | 0 | every corner, and VDD 1.08 V with VDDH at 3.0 V and 3.6 V | extracted | met |
+| Power-up, GATE high at any time, -FS in (own row) | 0 events | 0 | as above | extracted | met |
+| Power-up, both inputs, 10 mismatch samples of the hold (own rows) | 0 events | 0 | tt and ss_hot, VDDH 3.0 V | extracted | met |
 | IN with EN low (own row) | 150 mV | 102.6 mV | ss_hot, 200 uA range | extracted | met |
 | VDD current with EN low, bias excluded (own row) | 1 uA | 0.43 uA | ff_hot, 200 uA range | extracted | met |
 | Rest of IN against VDD/2 (own row) | 50 mV | 7.6 mV | ff_hot, 200 uA range | extracted | met |
-| Delay, 200 uA range, every mismatch sample (own row) | 6 ns | 2.48 ns | tt, 110 C | extracted | met |
-| Both channels, function and each disabled in turn (own row, second channel) | 0 wrong periods | 0 | every corner, both ranges | extracted pair | met |
-| Quiet channel beside a full-scale channel (own row, second channel) | 0 edges | 0 | every corner, both ranges | extracted pair | met |
-| Offset of peak less valley channel (own row, second channel) | +-1 uA | -0.855 uA | tt, -20 C | extracted pair | met |
-| Core delay, IN to A (own row, core and pair of cores) | 11.1 ns | 6.35 ns | ss_cold | extracted | met |
-| DRC and LVS of cc_core and cc_core_dual | 0 errors, match | 0, match | | layout | met |
+| Delay, 200 uA range, every mismatch sample (own row) | 6 ns | 2.62 ns | tt, 110 C | extracted | met |
+| Both channels, function and each disabled in turn (own row, second channel) | 0 wrong periods | 0 | every corner, both ranges | extracted | met |
+| Quiet channel beside a full-scale channel (own row, second channel) | 0 edges | 0 | every corner, both ranges | extracted | met |
+| Offset of peak less valley channel (own row, second channel) | +-1 uA | -0.855 uA | tt, -20 C | extracted | met |
+| Core delay, IN to A (own row, core and pair of cores) | 11.1 ns | 6.81 ns | ss_cold (run at tt, ss_cold, ff_hot) | extracted core alone | met |
+| ls_hv hold, Y low while VDD is below 0.7 V (own row) | 0 events | 0 | tt, ss_cold, ss_hot, ff_hot | extracted ls_hv alone | met |
+| drv_hv GATE edge and delay at 3.0 V (own rows) | 2 ns, 1.5 ns | 0.55 ns, 0.66 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone | met |
+| DRC and LVS of cc_core, cc_core_dual, ls_hv and drv_hv | 0 errors, match | 0, match | | layout | met |
 
-The chain's configuration gives SIGNOFF OPEN, because loop_peaking stands in `signoff/pending` with its figure and reason. The other three configurations give SIGNOFF PASS.
+The chain's configuration gives SIGNOFF OPEN, because loop_peaking stands in `signoff/pending` with its figure and reason. The other five configurations give SIGNOFF PASS. The well loads moved the 20 uA delay at ss_cold from 7.90 ns to 8.36 ns, past the 8 ns stretch row, which is printed as missed.
 
 ![GATE after a 1 uA step at tt](doc/img/delay20.png)
 
 ## Model
 
-The Python model in `model/` predicts the offset (systematic and from mismatch), the delay against overdrive and the input-referred noise of each range. Its parameters come from block simulations of the extracted core at the same corner: the currents into IN and X with both nodes forced, the IN, X and Miller capacitances and the follower gates' lag from AC runs, the stage delays of inv1, inv2, the level shifter and the driver from a transient with X ramped, and the noise from the noise bench's `.noise` run (an estimate). The sign-off runs it as the command bench `model` at tt, together with the transistor 1 uA delay that it is compared with. The equations are in [the model note](doc/model.md). `make model-records` runs the delay sweep from 0.1 uA to full scale and 1000-period PWM records at every corner, outside CI (note on the model records).
+The Python model in `model/` predicts the offset (systematic and from mismatch), the delay against overdrive and the input-referred noise of each range. Its parameters come from block simulations of the extracted chain at the same corner: the currents into IN and X with both nodes forced, the IN, X and Miller capacitances and the follower gates' lag from AC runs, the stage delays of inv1, inv2, the level shifter and the driver from a transient with X ramped, and the noise from the noise bench's `.noise` run (an estimate). The sign-off runs it as the command bench `model` at tt only, together with the transistor 1 uA delay that it is compared with. The equations are in [the model note](doc/model.md). `make model-records` runs the delay sweep from 0.1 uA to full scale and 1000-period PWM records at every corner, outside CI (note on the model records).
 
 ## Layout
 
@@ -79,13 +83,21 @@ cc_core is drawn by `layout/cc_core.py` with gdstk, with the transistors and MIM
 - The two battery sources sit together in the bias rows.
 - The hysteresis switches sit at the left end of the core rows, beside the inverters that drive them, so that no wire of their gate signal runs beside IN, X or the bias lines (see the note on the hysteresis switch kick).
 
-`signoff run signoff/cc_core.toml` signs the drawn core off on its own: DRC with the kit's deck, LVS in netgen against the schematics of cc_core and its children, capacitance-only extraction, and one row of our own, the IN to A delay of the core with the level shifter's input inverter as its load after a +-1 uA step on the 20 uA range, against the 11.1 ns that the plan gives the input stage and inverters, at tt, ss_cold and ff_hot. In `signoff/spordel.toml` cc_core is listed with its layout in place of its children and without estimated wire loads, so every bench of the chain simulates the extracted core. ls_hv and drv_hv are not drawn and keep their schematics with estimated loads on Y and GATE.
+`signoff run signoff/cc_core.toml` signs the drawn core off on its own: DRC with the kit's deck (its antenna rules are not run), LVS in netgen against the schematics of cc_core and its children, capacitance-only extraction, and one row of our own, the IN to A delay of the core with the level shifter's input inverter as its load after a +-1 uA step on the 20 uA range, at tt, ss_cold and ff_hot. Its limit is the 20 uA range's budget for the input stage and the two inverters, 10.0 ns plus 1.1 ns.
 
-Latch-up and wide metal: every NMOS row has a substrate tie along its whole rail, so every N+ area is within one device height of a tie, far inside the 20 um of LU.b, and the wide lines (the Metal1 rails, the Metal3 supply trunks and the MIM plates) keep the kit's wide-line spacing. The specification asks for a script of our own that measures both rules. The project keeps none, because the sign-off's DRC runs the kit's full deck, which holds LU.b and the wide-line rules of Metal1 to Metal5 and TopMetal2, and the project keeps no second checker of what the sign-off checks. The planted layout fault below drops a substrate tie and is caught by that deck.
+ls_hv and drv_hv are drawn by `layout/ls_hv.py` and `layout/drv_hv.py` in the same manner, each with its own configuration (DRC, LVS and one row on the block alone). ls_hv (61.7 um by 17.1 um) puts each NMOS under its PMOS partner, with the matched pairs side by side, the VDD-side inverter in an island of its own outside the thick oxide and the four reference diodes in wells of their own. drv_hv (20.2 um by 13.6 um) has its output devices fingered with GATE on the inner strips and a tie ring around each. Y leaves ls_hv on the right and enters drv_hv on the left, where the two abut (note on the layout of the level shifter and the driver).
+
+In `signoff/spordel.toml` and `signoff/spordel_dual.toml` the three blocks are listed with their layouts, so every bench of both chains simulates extracted netlists. The kit's Magic extraction carries no well capacitance, so `make layout` also writes every drawn n-well on a signal net (the follower well on IN, the replica well on X and the three wells of the level shifter's reference ladder) as a capacitor with the kit's junction figures, and the bench fixtures hang them on those nets. The only estimated load left is the 20 fF route from GATE to the switch, which lies outside the IP.
+
+Latch-up and wide metal: every NMOS row has a substrate tie along its whole rail, so every N+ area is within one device height of a tie, far inside the 20 um of LU.b, and the wide lines (the Metal1 rails, the Metal3 supply trunks and the MIM plates) keep the kit's wide-line spacing. The specification asks for a script of our own that measures both rules. The project keeps none, because the sign-off's DRC runs the kit's deck, which holds LU.b and the wide-line rules of Metal1 to Metal5 and TopMetal2, and the project keeps no second checker of what the sign-off checks. The planted layout fault below drops a substrate tie and is caught by that deck.
 
 cc_core_dual holds the peak and the valley channel, two complete cores that share only VDD and VSS, drawn by `layout/cc_core_dual.py` from the core's script. The valley channel is mirrored below the peak channel, so the two meet at their VSS rails (note on the rails of the two-channel core). The pair is 88.2 um by 149.6 um, with 0.09 fF of coupling between the channels in its extracted netlist (`signoff run signoff/cc_core_dual.toml`). `signoff/cc_core_dual.toml` signs it off with the peak channel's core delay and a count of the valley channel's edges, and `signoff/spordel_dual.toml` runs the two-channel chain on it (note on the second channel).
 
 ![cc_core_dual, drawn](doc/img/cc_core_dual_layout.png)
+
+![ls_hv, drawn](doc/img/ls_hv_layout.png)
+
+![drv_hv, drawn](doc/img/drv_hv_layout.png)
 
 ## Planted faults
 
@@ -97,11 +109,13 @@ cc_core_dual holds the peak and the valley channel, two complete cores that shar
 
 ## Status
 
-The chain, the drawn core, the model, the datasheet and the second channel with its drawn pair of cores are built. The one part of the specification that the project does not keep is a script of its own for two of the kit's layout rules, for the reason given under Layout. It stands in `signoff/pending` with that reason. Every binding row is met at every corner except the input loop peaking, which has no figure at ss_cold and ss_hot because the loop opens within full scale for want of follower headroom. Three attempts are recorded in the note on the input loop, and the row stands in `signoff/pending` with its best figure. The offset stretch row is missed (-0.485 uA against 0.4 uA) and gates nothing. The design notes in `doc/notes/` record each failure met on the way and the choices made, and `doc/design_review.rst` lists the faults found in the plan with the bench that covers each one. The crossings outside CI are in the note on the crossings.
+The chain, all four drawn cells, the model, the datasheet and the second channel are built. Every binding row is met at every corner it runs at, except the input loop peaking, which has no figure at ss_cold and ss_hot because the loop opens within full scale for want of follower headroom. Three attempts are recorded in the note on the input loop, and the row stands in `signoff/pending` with its best figure. Two stretch rows are missed and gate nothing: the 20 uA delay (8.36 ns against 8 ns at ss_cold) and the offset (-0.485 uA against 0.4 uA).
+
+Two items of the specification and its review are not built, and stand in `signoff/pending` with their reasons: a script of our own for two of the kit's layout rules (for the reason given under Layout), and benches for the shared ground, supply ripple, a reference not taken from VDD and the gate stress of the sg13_hv devices at 3.6 V (DR21). The design notes in `doc/notes/` record each failure met on the way and the choices made, and `doc/design_review.rst` lists the faults found by the reviews with what covers each one. The crossings outside CI are in the note on the crossings.
 
 ## Sign-off
 
-The project needs the `signoff` command (version 1.6 or later) on the PATH, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/spordel.toml` runs every bench at the five locked corners with the drawn core extracted, with 30 fixed-seed mismatch samples for the offset and the delay200 mismatch row, runs the model bench at tt, and judges each figure against the locked limits. `signoff run signoff/cc_core.toml` and `signoff run signoff/cc_core_dual.toml` sign off the drawn core and the drawn pair, and `signoff run signoff/spordel_dual.toml` the two-channel chain. The last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its figure and reason.
+The project needs the `signoff` command (version 1.6 or later) on the PATH, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/spordel.toml` runs the chain's benches with every block extracted and judges each figure against the locked limits. Most rows run at the five locked corners. The gate edge runs at the slow corners with the driver at 3.0 V, the core power and the model bench at tt, the offset and the delay200 mismatch rows with 30 fixed-seed samples at tt, and the power-up mismatch rows with 10 samples at tt and ss_hot. The noise bench is listed but not run, because no row uses it. `signoff run` on `signoff/cc_core.toml`, `signoff/cc_core_dual.toml`, `signoff/ls_hv.toml` and `signoff/drv_hv.toml` signs off each drawn cell, and `signoff run signoff/spordel_dual.toml` the two-channel chain. The last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its figure and reason.
 
 ## Use
 
@@ -110,14 +124,14 @@ On a fresh machine with the tools above, two commands do all the set-up and the 
 | Command | What it does |
 |---|---|
 | `make function` | Installs the Python packages and runs the whole-chain function bench at the typical corner in both ranges, printing its figures. |
-| `make test` | Installs the Python packages, draws both layouts, runs the pytest cases of the meters and the model, then `signoff run` on each configuration in `signoff/`, and prints the pending list. It fails on SIGNOFF FAIL or ERROR. |
+| `make test` | Installs the Python packages, draws the four layouts, runs the pytest cases of the meters and the model, then `signoff run` on each configuration in `signoff/`, and prints the pending list. It fails on SIGNOFF FAIL or ERROR. |
 
 Other targets:
 
 | Command | What it does |
 |---|---|
 | `make sim BENCH=delay20 CORNER=ss_cold` | One bench at one corner. |
-| `make layout`, `make layout-png` | The drawn core and the pair of cores, and their plots. |
+| `make layout`, `make layout-png` | The four drawn cells with their well loads, and their plots. |
 | `make model-records` | The model's delay sweep and long PWM records at every corner, with their tables and plots (note on the model records). |
 | `make crossings` | The core, pair and chain benches at the crossings outside CI (note on the crossings). |
 | `make plots` | The step, function and offset plots at tt. |
@@ -125,7 +139,7 @@ Other targets:
 | `make iq-sweep` | The follower quiescent-current sweep (note on the follower quiescent current). |
 | `make loop-attempts` | The recorded attempts at the slow-corner loop, on copies of the project (note on the input loop). |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. On a fresh clone of 5f9323e with an empty HOME it took 16 min 27 s (987 s wall) on 8 cores, with no other load. The chain's benches took 536 s and its two planted faults 127 s, the two-channel chain 271 s, and the core and the pair of cores under half a minute each. This is the run that every figure of the results table comes from.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. In the sign-off runs of 132b609 the chain's benches took 1429 s with five ngspice processes and its two planted faults 159 s, the two-channel chain 880 s with three, and each drawn cell under a minute, while the two chains shared the machine's 8 cores.
 
 ## Files
 
@@ -134,8 +148,8 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`. On a fresh
 | `ip/` | One hand-written SPICE subcircuit per block: cc_bias, cc_input, cc_pushpull, cc_inv, ls_hv, drv_hv, and the levels cc_core, spordel, cc_core_dual and spordel_dual. |
 | `bench/` | ngspice testbenches, one per figure, with the common chain in `chain.spice` and `fixture.spice` and the two-channel chain in `dual_chain.spice`. |
 | `model/` | The meters used by the benches (`meter.py`), and the model: its block simulations, equations, mismatch sum, long records and command benches. Tests are in `tests/`. |
-| `layout/` | The layout scripts of cc_core and cc_core_dual. |
-| `signoff/` | The sign-off configurations of the chain, the core, the pair of cores and the two-channel chain, the locked limits and the pending list. |
+| `layout/` | The layout scripts of cc_core, cc_core_dual, ls_hv and drv_hv. |
+| `signoff/` | The sign-off configurations of the chain, the core, the pair of cores, the level shifter, the driver and the two-channel chain, the locked limits and the pending list. |
 | `crossings/`, `records/` | The crossings and model-records configurations, outside CI. |
 | `tests/faults/` | The planted faults, each a patch that the sign-off applies to a copy. |
 | `tools/` | gm/ID table builder, the quiescent-current sweep, the slow-corner loop attempts, the plots and the model-records tables, with the kit paths and locked corners they share in `kit.py`. |

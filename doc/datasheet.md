@@ -34,35 +34,39 @@ The figures below hold over these conditions. The five locked corners are tt (1.
 
 ## Sources of the figures
 
-- **Extracted**: the drawn core (cc_core, or cc_core_dual for the second channel) extracted with capacitance only, ls_hv and drv_hv as schematics with estimated loads on Y and GATE. Every locked row is judged this way.
-- **Model**: the Python model of the model note, with its parameters from block simulations of the extracted core at the same corner.
+- **Extracted**: every block (cc_core, or cc_core_dual for the second channel, ls_hv and drv_hv) extracted from its layout with capacitance only, with the drawn n-wells on signal nets as capacitors (note on the well loads) and an estimated 20 fF route from GATE to the switch, which lies outside the IP. Every locked row is judged this way.
+- **Model**: the Python model of the model note, with its parameters from block simulations of the extracted chain at the same corner.
 - **Schematic**: every block as a schematic, with estimated wire loads.
 
-Unless a row says otherwise, the figures come from the CI run of 5f9323e on a clean clone (`make test`). A figure is the worst over the five locked corners, and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C.
+Unless a row says otherwise, the figures come from the sign-off runs of 132b609 (`signoff run` on each configuration in `signoff/`). A figure is the worst over the corners that its row runs at, the five locked corners unless the row says otherwise, and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C.
 
 ## Characteristics
 
 | Parameter | Condition | 20 uA range | 200 uA range | Limit | Source |
 |---|---|---|---|---|---|
 | Function: sawtooth, EN steps at +FS and +1.8 FS, slow crossing with noise | every corner | 0 wrong periods | 0 wrong periods | 0 | extracted |
-| Delay, input zero crossing to GATE at VDDH/2 | +-1 uA (20 uA range), +-10 uA (200 uA range), worst corner | 7.78 ns (ss_cold) | 3.84 ns (ss_cold) | 15 ns, 6 ns (stretch 8 ns on the 20 uA range) | extracted |
-| Delay at tt | as above | 4.69 ns | 2.27 ns | | extracted |
-| Delay at tt, model | as above | 4.51 ns | 2.33 ns | | model |
-| GATE rise and fall, 10 to 90 % | VDDH 3.0 V, slow corners | 0.56 ns (ss_hot) | | 2 ns | extracted core, driver schematic |
+| Delay, input zero crossing to GATE at VDDH/2 | +-1 uA (20 uA range), +-10 uA (200 uA range), worst corner | 8.36 ns (ss_cold) | 4.15 ns (ss_cold) | 15 ns, 6 ns (stretch 8 ns on the 20 uA range) | extracted |
+| Delay at tt | as above | 4.88 ns | 2.40 ns | | extracted |
+| Delay at tt, model | as above | 4.70 ns | 2.45 ns | | model |
+| GATE rise and fall, 10 to 90 % | VDDH 3.0 V, ss_cold and ss_hot | 0.55 ns (ss_hot) | | 2 ns | extracted |
 | Offset, mean plus and minus 3 sigma | tt, -20 C | -0.485 uA (mean -0.091 uA, sigma 0.131 uA) | -3.69 uA (mean -0.51 uA, sigma 1.06 uA) | +-1 uA on the 20 uA range (stretch +-0.4 uA), none on the 200 uA range | extracted |
 | Offset, mean plus and minus 3 sigma | tt, 110 C | -0.404 uA (mean -0.051 uA, sigma 0.118 uA) | -3.28 uA (mean -0.53 uA, sigma 0.92 uA) | as above | extracted |
 | Offset, model | tt, 27 C | -0.076 uA, sigma 0.170 uA | -0.25 uA, sigma 1.23 uA | | model |
 | Hysteresis, between the two trips | tt, model | 0.37 uA | 2.30 uA | | model |
-| Duty error, 2 MHz sawtooth over full scale | 10, 50 and 90 % duty | 2.61 pts (ss_cold, 90 %) | 1.01 pts (ss_cold, 10 %) | 5 pts, 2 pts | extracted |
-| Core supply power | +1 uA in, 20 uA range, tt | 107.7 uW | | 300 uW | extracted |
-| Input loop peaking | DC inputs 0 to +-1.8 FS | 0.69 dB (tt), no figure at ss_cold and ss_hot | 0.55 dB (ff_cold) | 3 dB | extracted |
-| Input-referred noise, rms, estimate | zero input, tt | 8.6 nA | 57.5 nA | | model bench's noise run on the extracted core (estimate) |
+| Duty error, 2 MHz sawtooth over full scale | 10, 50 and 90 % duty | 2.67 pts (ss_cold, 90 %) | 1.01 pts (ss_cold, 10 %) | 5 pts, 2 pts | extracted |
+| Core supply power | +1 uA in, 20 uA range, tt only | 107.7 uW | | 300 uW | extracted |
+| Input loop peaking, where the loop holds full scale | DC inputs 0 to +-1.8 FS, tt, ff_cold, ff_hot | 0.85 dB (tt) | 0.56 dB (ff_cold) | 3 dB | extracted |
+| Input loop peaking at the slow corners, closed points only | ss_cold (0 to +0.1 FS closed), ss_hot (-0.2 FS to +0.2 FS closed) | 0.18 dB (ss_cold), 0.49 dB (ss_hot) | 0.70 dB (ss_cold), 0.43 dB (ss_hot) | 3 dB | extracted |
+| Input-referred noise, rms, estimate | zero input, tt | 8.8 nA | 58.2 nA | | model bench's noise run on the extracted chain (estimate) |
 | Follower quiescent current per unit, NMOS / PMOS | balance, tt | 0.47 / 0.28 uA | | | model |
-| Model against transistors, 1 uA delay | tt | 3.9 % | | 20 % | model and extracted |
+| Model against transistors, 1 uA delay | tt | 3.8 % | | 20 % | model and extracted |
+| Static VDDH current, VDD valid and GATE high | every corner | 2.1 uA (ss_hot) to 11.6 uA (ff_cold) | | | extracted, powerup bench |
 
-- The offset is the mean of the rising and falling trip currents, so the hysteresis does not move it. The 200 uA range's offset comes from the bench `offset200` of the model-records configuration, outside CI (`signoff sim records/model.toml offset200 --corner tt -j 4`), which ramps at 60 nA/ns over +-30 uA. No row of the specification holds it. Its duty rows hold its effect on the duty. The model's spread is a sum of threshold errors over the devices that set the decision (model note). It is higher than the 30-sample spread of the single channel and close to that of each channel of the pair (0.15 uA to 0.19 uA, below).
+- The offset is the mean of the rising and falling trip currents, so the hysteresis does not move it. The 200 uA range's offset comes from the bench `offset200` of the model-records configuration, outside CI (`signoff sim records/model.toml offset200 --corner tt -j 3` at 132b609, every block extracted), which ramps at 60 nA/ns over +-30 uA. No row of the specification holds it. Its duty rows hold its effect on the duty. The model's spread is a sum of threshold errors over the devices that set the decision (model note). It is higher than the 30-sample spread of the single channel and close to that of each channel of the pair (0.15 uA to 0.19 uA, below).
 - The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The hysteresis current (about 0.2 uA and 1.4 uA) is set against them.
 - The duty error holds at every corner at 10, 50 and 90 % duty, where the input reaches 1.8 FS.
+- The input loop opens within full scale at ss_cold and ss_hot for want of follower headroom, so the loop_peaking row has no figure there (pending, below). The row above gives the peaking of the points where the loop is closed. Beyond them the conducting follower clamps IN, and the function and duty rows judge the recovery.
+- The sg13_hv devices of ls_hv and drv_hv see up to 3.6 V between gate and source at the top of the driver supply. The kit's process specification (section 2, process control parameters) allows VGS up to 3.3 V on sg13_hv devices. No bench checks this stress yet (DR21, pending).
 
 ### Delay against overdrive
 
@@ -81,20 +85,25 @@ At tt, from `make model-records` with the model of 6a53719 (the note on the mode
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| Power-up, GATE above 10 % of VDDH while VDD is below 0.7 V (VDDH first, VDD first, brown-out) | 0 events | 0 | every corner | extracted |
-| Power-up at VDD 1.08 V, VDDH 3.0 V and 3.6 V | 0 events | 0 | every corner | extracted |
+| Power-up, GATE above 10 % of VDDH while VDD is below 0.7 V (VDDH first, VDD first, brown-out), +FS in | 0 events | 0 | every corner | extracted |
+| Power-up, GATE above 10 % of VDDH at any time, -FS in | 0 events | 0 | every corner | extracted |
+| Power-up, both inputs, at VDD 1.08 V, VDDH 3.0 V and 3.6 V | 0 events | 0 | every corner | extracted |
+| Power-up, both inputs, 10 mismatch samples of the hold, VDDH 3.0 V | 0 events | 0 | tt and ss_hot | extracted |
 | IN with EN low | 150 mV | 102.6 mV | ss_hot, 200 uA range | extracted |
 | VDD current with EN low, bias excluded | 1 uA | 0.43 uA | ff_hot, 200 uA range | extracted |
 | Rest of IN against VDD/2 | 50 mV | 7.6 mV | ff_hot, 200 uA range | extracted |
-| Delay, 200 uA range, every mismatch sample | 6 ns | 2.48 ns | tt, 110 C | extracted |
+| Delay, 200 uA range, every mismatch sample | 6 ns | 2.62 ns | tt, 110 C | extracted |
 | Systematic offset from the model, 20 uA range | +-0.2 uA | -0.076 uA | tt | model |
-| Core delay, IN to A, +-1 uA, 20 uA range | 11.1 ns | 6.35 ns | ss_cold | extracted core alone |
+| Core delay, IN to A, +-1 uA, 20 uA range | 11.1 ns | 6.81 ns | ss_cold (run at tt, ss_cold, ff_hot) | extracted core alone |
+| ls_hv hold, Y below VDDH/2 while VDD is below 0.7 V | 0 events | 0 | tt, ss_cold, ss_hot, ff_hot | extracted ls_hv alone |
+| drv_hv GATE rise and fall, 10 to 90 %, at 3.0 V | 2 ns | 0.55 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone |
+| drv_hv delay, Y to GATE at VDDH/2, at 3.0 V | 1.5 ns | 0.66 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone |
 
-The crossings that the operating conditions allow beyond the locked corners (slow and cold with VDDH at 3.0 V, fast and hot at VDD 1.08 V, transistors and passives at opposite ends) were run once outside CI with `make crossings` (note on the crossings). Every row is met there except the input loop peaking, which has no figure at the slow and cold crossings, as at ss_cold.
+The crossings that the operating conditions allow beyond the locked corners (slow and cold with VDDH at 3.0 V, fast and hot at VDD 1.08 V, transistors and passives at opposite ends) were run once outside CI with `make crossings` at 132b609, for the core delay, the pair's delay, delay20, delay200 and the loop bench (note on the crossings). Their rows are met there, except the input loop peaking, which has no figure at the slow and cold crossings, as at ss_cold, and the 20 uA delay stretch, missed at 8.38 ns at ss_cold with VDDH at 3.0 V. No other bench was run at the crossings.
 
 ## Second channel
 
-Each channel repeats cc_core, ls_hv and drv_hv, and only VDD, VDDH and VSS are shared. The two cores are drawn as a mirrored pair (cc_core_dual, 88.2 um by 149.6 um) with 0.09 fF of coupling between the channels in the extraction.
+Each channel repeats cc_core, ls_hv and drv_hv, and only VDD, VDDH and VSS are shared. The figures come from `signoff run signoff/spordel_dual.toml` and `signoff run signoff/cc_core_dual.toml` at 132b609. The two cores are drawn as a mirrored pair (cc_core_dual, 88.2 um by 149.6 um) with 0.09 fF of coupling between the channels in the extraction.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
@@ -104,7 +113,7 @@ Each channel repeats cc_core, ls_hv and drv_hv, and only VDD, VDDH and VSS are s
 | Wrong states during the same runs | 0 | 0 | every corner, both ranges | extracted |
 | Offset of the peak channel less the valley channel, mean plus and minus 3 sigma | +-1 uA | -0.855 uA (mean -0.068 uA, sigma 0.262 uA) | tt, -20 C | extracted |
 | The same at 110 C | +-1 uA | -0.759 uA (mean -0.056 uA, sigma 0.234 uA) | tt, 110 C | extracted |
-| Peak channel delay, IN1 to A1, with the valley channel at -0.6 uA | 11.1 ns | 6.35 ns | ss_cold | extracted pair alone |
+| Peak channel delay, IN1 to A1, with the valley channel at -0.6 uA | 11.1 ns | 6.81 ns | ss_cold | extracted pair alone |
 | Edges of A2 in the same runs | 0 | 0 | tt, ss_cold, ff_hot | extracted pair alone |
 
 The offset difference has no limit in the specification. We hold it to the 1 uA of one channel, because the systematic offset is common to both channels and cancels. Each channel's own spread in these runs is 0.15 uA to 0.19 uA (note on the second channel). The supplies are ideal at the pins in every bench, so the channels couple only through the wiring between the cores.
@@ -119,14 +128,15 @@ The offset difference has no limit in the specification. We hold it to the 1 uA 
 
 ## Unmet and out of reach
 
-- **Input loop peaking (binding, unmet).** At ss_cold and ss_hot the input loop opens within full scale, because the followers run out of headroom at 1.08 V, so the loop bench gives no figure there. The loop is closed from 0 to +0.1 FS at ss_cold and from -0.2 FS to +0.2 FS at ss_hot, and the closed points peak by at most 0.48 dB and 0.33 dB. Where the loop holds full scale the worst is 0.69 dB. Three recorded attempts (the quiescent-current sweep, wider units, NMOS followers with their body on IN) leave ss_cold open (note on the input loop). Beyond the closed span the conducting follower clamps IN, and the function and duty rows are met in both ranges at both slow corners.
+- **Input loop peaking (binding, unmet).** At ss_cold and ss_hot the input loop opens within full scale, because the followers run out of headroom at 1.08 V, so the loop bench gives no figure there. The loop is closed from 0 to +0.1 FS at ss_cold and from -0.2 FS to +0.2 FS at ss_hot, and the closed points peak by at most 0.70 dB and 0.49 dB. Where the loop holds full scale the worst is 0.85 dB. Three recorded attempts (the quiescent-current sweep, wider units, NMOS followers with their body on IN) leave ss_cold open (note on the input loop). Beyond the closed span the conducting follower clamps IN, and the function and duty rows are met in both ranges at both slow corners.
+- **20 uA delay stretch (not binding, missed).** 8.36 ns against 8 ns at ss_cold, since the well loads are carried (note on the well loads).
 - **Offset stretch (not binding, missed).** -0.485 uA against +-0.4 uA at -20 C.
 
-## Schematic against extracted
+## Schematic against extracted core
 
-The same benches on the schematic, from the session that drew the core (`signoff sim signoff/spordel.toml delay20 delay200 loop --corner tt,ss_cold,ff_cold,ff_hot --samples 0 --schematic` and `signoff sim signoff/spordel.toml offset20 --samples 30 --schematic`, the delay runs with the former time step of the note on the bench time step), against the extracted core in CI:
+The same benches on the schematic, run when the core was first drawn (`signoff sim signoff/spordel.toml delay20 delay200 loop --corner tt,ss_cold,ff_cold,ff_hot --samples 0 --schematic` and `signoff sim signoff/spordel.toml offset20 --samples 30 --schematic`, the delay runs with the former time step of the note on the bench time step), against the CI run of 5f9323e, which had the core extracted, ls_hv and drv_hv as schematics and no well loads:
 
-| Figure | Corner | Schematic | Extracted |
+| Figure | Corner | Schematic | Core extracted (5f9323e) |
 |---|---|---|---|
 | Delay, 20 uA range | tt | 3.79 ns | 4.69 ns |
 | Delay, 20 uA range | ss_cold | 6.04 ns | 7.78 ns |
@@ -139,7 +149,7 @@ The same benches on the schematic, from the session that drew the core (`signoff
 | Loop peaking, 200 uA range | ff_cold | 1.27 dB | 0.55 dB |
 | Loop peaking, 200 uA range | ff_hot | 1.92 dB | 0.20 dB |
 
-The extraction adds 409 fF of wiring to the core, 52 fF of it on IN and 51 fF on X, which slows both delays by a fifth to a quarter.
+The extraction adds 409 fF of wiring to the core, 52 fF of it on IN and 51 fF on X, which slows both delays by a fifth to a quarter. Drawing ls_hv and drv_hv and carrying the wells added 0.58 ns more to the 20 uA delay at ss_cold (8.36 ns at 132b609), 0.46 ns of it from the wells (note on the well loads).
 
 ## Plots
 
@@ -155,4 +165,8 @@ The extraction adds 409 fF of wiring to the core, 52 fF of it on IN and 51 fF on
 
 ![cc_core_dual](img/cc_core_dual_layout.png)
 
-The step and offset plots come from `make plots` (delay20 and offset20 at tt, drawn core extracted), whose offset samples give the same -0.485 uA as the CI run of 5f9323e. The delay and duty plots come from `make model-records` with the model of 6a53719, the duty plot's transistor points from the duty rows of the CI run of 5f9323e (absolute errors, as the duty meter prints them).
+![ls_hv](img/ls_hv_layout.png)
+
+![drv_hv](img/drv_hv_layout.png)
+
+The step, function and offset plots come from `make plots` at 132b609 (delay20, function and offset20 at tt, every block extracted), whose offset samples give the same -0.485 uA as the sign-off run. The delay and duty plots come from the run of `make model-records` at 132b609, the duty plot's transistor points from the duty rows of that run (absolute errors, as the duty meter prints them).

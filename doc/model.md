@@ -55,7 +55,7 @@ At tt the model bench gives 4.51 ns for the 1 uA delay on the 20 uA range agains
 
 Where the model does worse:
 
-- At ss_cold, full scale on the 200 uA range, the model gives 3.05 ns against 2.31 ns (32 % slow). The followers clamp there (architecture, input loop), and the recovery from the clamp depends on the follower gates, which the model moves with one linear lag.
+- At ss_cold, full scale on the 200 uA range, the model gives 3.05 ns against 2.31 ns (32 % slow). The followers clamp there (note on the input loop), and the recovery from the clamp depends on the follower gates, which the model moves with one linear lag.
 - At 0.3 uA, just beyond the hysteresis, the model is 14 % to 19 % fast at every corner.
 - The records' duty error agrees with the duty benches (duty20 and duty200) within 0.1 pts at 50 % and 90 % duty and within 0.5 pts at 10 % duty, except at ss_cold. There the model is 1.1 pts low at 50 % and 90 % on the 20 uA range (1.3 pts against 2.3 pts, 1.5 pts against 2.6 pts), and 0.3 pts to 0.5 pts low on the 200 uA range.
 - The mismatch spread is 0.170 uA at tt against 0.131 uA and 0.118 uA from 30 transistor samples at -20 C and 110 C, and 1.23 uA against 1.06 uA and 0.92 uA on the 200 uA range. The two channels of the pair gave 0.15 uA to 0.19 uA each, so the 30-sample figures themselves spread by that much.

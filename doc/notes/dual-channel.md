@@ -18,7 +18,7 @@ The function meter judges each channel as in the single-channel function bench (
 
 ### Quiet level
 
-The quiet channel sits 0.05 FS from zero, which is 1 uA (about 2.5 hysteresis widths) on the 20 uA range and 10 uA (about 3.5 widths) on the 200 uA range. Every corner's trip points lie well inside that band, so the quiet channel is on a defined side at each corner. The trip points below come from the dual_offset deck without its mismatch line, run as a scratch copy at the five corners in both ranges (schematic, run folder `/work/runs/dual/trip_corners`). The delay at this ramp moves each trip outward by about 0.1 uA on the 20 uA range and 0.5 uA on the 200 uA range, so the static trip points lie inside these.
+The quiet channel sits 0.05 FS from zero, which is 1 uA (about 2.5 hysteresis widths) on the 20 uA range and 10 uA (about 3.5 widths) on the 200 uA range. Every corner's trip points lie well inside that band, so the quiet channel is on a defined side at each corner. The trip points below come from the dual_offset deck without its mismatch line, run as a scratch copy at the five corners in both ranges (schematic). The delay at this ramp moves each trip outward by about 0.1 uA on the 20 uA range and 0.5 uA on the 200 uA range, so the static trip points lie inside these.
 
 | Corner | 20 uA range, rising / falling | 200 uA range, rising / falling |
 |---|---|---|
@@ -30,7 +30,7 @@ The quiet channel sits 0.05 FS from zero, which is 1 uA (about 2.5 hysteresis wi
 
 ### Offset ramp
 
-The single-channel offset deck ramps at 6 nA/ns over +-3 uA in 2.5 us. Sixty such runs of the two-channel chain would take about 1400 CPU-s on the schematic alone, so dual_offset ramps at 20 nA/ns over +-2 uA in 0.6 us. On the first three fixed seeds at tt and -20 C (schematic, `/work/runs/dual/ramp_compare`, the slow ramp from a scratch copy of the deck) a run took 23.5 s with the slow ramp and 7.3 s with the fast one, and the two ramps agree within 6 nA on each channel's offset and within 2 nA on the difference:
+The single-channel offset deck ramps at 6 nA/ns over +-3 uA in 2.5 us. Sixty such runs of the two-channel chain would take about 1400 CPU-s on the schematic alone, so dual_offset ramps at 20 nA/ns over +-2 uA in 0.6 us. On the first three fixed seeds at tt and -20 C (schematic, the slow ramp from a scratch copy of the deck) a run took 23.5 s with the slow ramp and 7.3 s with the fast one, and the two ramps agree within 6 nA on each channel's offset and within 2 nA on the difference:
 
 | Sample | Slow ramp, peak / valley / difference | Fast ramp, peak / valley / difference |
 |---|---|---|
@@ -54,8 +54,8 @@ The offset difference has no limit in the specification. We hold it to the speci
 
 Two runs were made, both with `-j 3` while other work shared the machine:
 
-- schematic: `signoff sim signoff/spordel_dual.toml dual_function dual_quiet dual_offset --schematic -j 3`, run folder `/work/runs/dual/schematic_all`;
-- extracted: `signoff run signoff/spordel_dual.toml -j 3` with the drawn pair in build/gds/cc_core_dual.gds (the pair as drawn when the run was made, not redrawn on this branch), run folder `/work/runs/dual/extracted_run`, verdict SIGNOFF PASS.
+- schematic: `signoff sim signoff/spordel_dual.toml dual_function dual_quiet dual_offset --schematic -j 3`;
+- extracted: `signoff run signoff/spordel_dual.toml -j 3` with the drawn pair in build/gds/cc_core_dual.gds (the pair as drawn when the run was made), verdict SIGNOFF PASS.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|

@@ -25,8 +25,8 @@ We kept Iq at 0.5 uA per unit in the first cut. It gives the shortest 20 uA rang
 ## What Iq trades
 
 - A smaller Iq lowers the follower gm at rest, so a given input current moves X further. A trip difference between the input inverter and inv1 then costs less input current, and the followers need less gate drive, which leaves more headroom at ss_cold.
-- A larger Iq turns every millivolt of trip error into more input current (about 2 Iq/(n UT) per volt, as the architecture's section on the input loop puts it) and uses up headroom at ss_cold.
-- The architecture expected the 200 uA range to settle too slowly below 0.5 uA at ss_hot. That does not show in the sweep (2.91 ns at 0.25 uA and 2.96 ns at 0.5 uA at ss_hot). The lower bound comes from the 20 uA range instead, whose delay is 0.1 ns to 0.65 ns longer at 0.25 uA than at 0.5 uA.
+- A larger Iq turns every millivolt of trip error into more input current (about 2 Iq/(n UT) per volt) and uses up headroom at ss_cold.
+- A first estimate had the 200 uA range settling too slowly below 0.5 uA at ss_hot. That does not show in the sweep (2.91 ns at 0.25 uA and 2.96 ns at 0.5 uA at ss_hot). The lower bound comes from the 20 uA range instead, whose delay is 0.1 ns to 0.65 ns longer at 0.25 uA than at 0.5 uA.
 - With the compensation in cc_input the damping falls only a little at a large Iq. On the 20 uA range the peaking at ff_hot rises from 0.43 dB at 0.5 uA to 0.81 dB at 2 uA, and nowhere where the loop is closed does it reach 1.1 dB.
 
 ## Sweep
@@ -47,7 +47,7 @@ At 0.25 uA XNB is narrower than NPREF, so it is a scaled copy rather than an exa
 - Loop: at 0, +-0.1 FS, +-0.2 FS, +-FS and +-1.8 FS in both ranges and at all five corners, an operating point and an AC run from the input current to GN. The peaking is the largest over the points where both follower gates still follow X (GN/X and GP/X of at least 0.5 at 1 kHz). A point where a gate has reached its rail is counted as open and left out.
 - Iq is the mean of the two 20 uA range unit currents at zero input. The headroom margins are VDD - GN and GP at zero input.
 
-A run or a measure that fails is printed as failed, and the script then exits non-zero. The figures below come from the schematic (estimated wire loads, no extraction) as committed in 0145d5e, produced by `python3 tools/iq_sweep.py --out /tmp/run_iq/last` in 27 minutes on two ngspice processes. `make iq-sweep` runs the same sweep into build/iq_sweep.
+A run or a measure that fails is printed as failed, and the script then exits non-zero. The figures below come from the schematic (estimated wire loads, no extraction) as committed in 0145d5e, produced by `python3 tools/iq_sweep.py --out` a run folder of its own in 27 minutes on two ngspice processes. `make iq-sweep` runs the same sweep into build/iq_sweep.
 
 ## Results
 
@@ -97,4 +97,4 @@ With the same seeds the sigma falls to 0.56 of its value at 0.5 uA and the mean 
 
 ## Headroom at ss_cold
 
-At ss_cold the loop is open at every non-zero point in both ranges for every Iq swept. GN rests 37 mV under VDD at 0.5 uA, where the battery sources need about 80 mV. A smaller Iq gives back 10 mV to 15 mV per halving, which is not enough. This is case DR3 of the design review of the architecture, still open, and it needs more headroom for the followers than Iq alone can give.
+At ss_cold the loop is open at every non-zero point in both ranges for every Iq swept. GN rests 37 mV under VDD at 0.5 uA, where the battery sources need about 80 mV. A smaller Iq gives back 10 mV to 15 mV per halving, which is not enough. This is case DR3 of the design review, still open, and it needs more headroom for the followers than Iq alone can give.

@@ -6,10 +6,10 @@ ls_hv and drv_hv are drawn by `layout/ls_hv.py` and `layout/drv_hv.py` with the 
 
 ## Level shifter
 
-ls_hv is 63.7 um by 17.1 um.
+ls_hv is 61.7 um by 17.1 um.
 
 - The NMOS and PMOS of each pair share a column and its drain drop: the matched pull-downs XMn1 and XMn2 sit side by side under the latch pair XMp1 and XMp2, and the VDD-good pair XMsense and XMcompare under the mirror pair XMmirror2 and XMmirror1. All are in one orientation.
-- Each net has one Metal3 lane in the channel, and Metal2 drops come to it from gate pickups and drain straps. Where two gate pickups of a column fall within one drop of each other, the NMOS gate's lane lies below the PMOS gate's. The script stops if two drops of different nets would touch.
+- Each net has one Metal3 lane in the channel, and Metal2 drops come to it from gate pickups and drain straps. Where two gate pickups of a column fall within one drop of each other, the NMOS gate's lane lies below the PMOS gate's. vdd_low has a lane whose neighbours end before it begins. The script stops if two drops of different nets would touch.
 - The VDD-side inverter (XMinvn, XMinvp) sits at the left end, outside the thick oxide. Its PMOS has an n-well and a VDD rail of its own, 1.9 um from the VDDH well (NW.b1 asks 1.8 um), and the VSS tie is split where the thick oxide begins.
 - The four ladder diodes sit at the right end in one orientation. XMref1 is on the VDDH well, and XMref2 to XMref4 each have a well of their own, 1.8 um apart, whose tie and rail segment carry the source. Each diode's drain joins the next rail segment on Metal2 across the gap. XMref4's gate and drain go straight down to the VSS rail past the end of the NMOS row.
 - The MOS capacitors (XMcap, XMycap, XMholdcap, XMlowcap to VDDH, XMgoodcap to VSS) have both strips on their rail.
@@ -27,5 +27,11 @@ drv_hv is 20.2 um by 13.6 um, three inverter columns with Y entering on Metal3 a
 
 ## Figures
 
-From `signoff run signoff/ls_hv.toml` and `signoff run signoff/drv_hv.toml` at EOF
-echo
+From `signoff run signoff/ls_hv.toml` and `signoff run signoff/drv_hv.toml` at 132b609, each cell extracted alone:
+
+| Cell | Area | DRC | LVS | Own rows |
+|---|---|---|---|---|
+| ls_hv | 1053 um2 | 0 errors | match | 0 hold events at tt, ss_cold, ss_hot and ff_hot, Y into a copy of the driver's first stage |
+| drv_hv | 274.9 um2 | 0 errors | match | GATE edge 0.41 ns to 0.55 ns and delay 0.51 ns to 0.66 ns at 3.0 V into the switch, at tt, ss_cold, ss_hot and ff_hot |
+
+The first drawn ls_hv held GATE high too long in a brown-out, because its layout loaded vdd_low. The cause and the fix are in the note on the brown-out hold of the drawn level shifter.

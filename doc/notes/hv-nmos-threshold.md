@@ -12,7 +12,7 @@ The figures below come from the gm/ID tables, which are DC sweeps of single devi
 | tt | tt, 27 C | 0.565 V | 0.581 V | 0.399 V |
 | ff_hot | ff, 110 C | 0.421 V | 0.452 V | 0.268 V |
 
-The hv NMOS threshold is 0.15 V to 0.17 V above the lv NMOS at every corner and depends little on length. It is lower than the 0.8 V assumed in the architecture's level shifter section, so a pull-down at ss_cold still has about 0.41 V of overdrive and runs in strong inversion (gm/ID of 4.4 /V at VGS = 1.08 V).
+The hv NMOS threshold is 0.15 V to 0.17 V above the lv NMOS at every corner and depends little on length. It is lower than the 0.8 V assumed when the level shifter was first sized, so a pull-down at ss_cold still has about 0.41 V of overdrive and runs in strong inversion (gm/ID of 4.4 /V at VGS = 1.08 V).
 
 ## Drive against the latch
 

@@ -50,7 +50,7 @@ Without compensation the loop peaked by 5 to 7 dB at tt and at the fast corners 
 | ss_hot | open within FS, 3.7 dB at +4 uA where closed | open within FS, 4.3 dB at +20 uA where closed |
 | ss_cold | open within FS, 0.2 dB where closed | open within FS, 2.6 dB where closed |
 
-The worst points had a loop gain of 15 to 22 and a phase margin of 31 to 42 degrees. The cause is the one named in the architecture's section on the input loop: where the IN and X poles meet, a two-pole loop with a loop gain near 18 has a damping near 1/sqrt(1 + 18), about 0.23. On the 200 uA range the GN and GP pole adds to it.
+The worst points had a loop gain of 15 to 22 and a phase margin of 31 to 42 degrees. Where the IN and X poles meet, a two-pole loop with a loop gain near 18 has a damping near 1/sqrt(1 + 18), about 0.23. On the 200 uA range the GN and GP pole adds to it.
 
 Before changing the block we tried ideal capacitors in a copy of the loop deck, at tt first. A Miller capacitor from X to IN alone brought the 20 uA range down to 1.4 dB with 20 fF, but left the 200 uA range at 6.4 dB with 20 fF and 4.1 dB with 400 fF, because the GN and GP pole still sat near crossover. Capacitors from X to GN and X to GP take the replica out of the path at high frequency. With 50 fF each and 20 fF from X to IN every corner stayed under 1 dB where the loop was closed, and with 10 fF from X to IN under 1.1 dB.
 
@@ -114,7 +114,7 @@ Three more copies were run to see how far each idea reaches. They are not among 
 
 No copy closes the loop over +-FS at ss_cold, so the loop_peaking row still has no figure there. The five times wider units close ss_hot with 1.06 dB, at a cost of 100 fF on IN and a 28 % longer 20 uA delay at tt. The combination of both ideas comes nearest at ss_cold, still open at +FS, while its ss_hot peaking of 3.38 dB breaks the 3 dB row and its IN capacitance is six times the drawn one. None of them was adopted, because none meets the row at both slow corners, and so the other rows were not run on them (`tools/loop_attempts.py --rows` was not run for this record).
 
-The row therefore stays in the pending list with its closed-point figures: at ss_cold the loop is closed from 0 to +0.1 FS in both ranges, with no peaking at the closed points, and at ss_hot from -0.2 FS to +0.2 FS, with at most 0.49 dB (200 uA range, -0.2 FS), both from the loop bench's point lines in the run of the project's copy above. This is the limit that the architecture's section on headroom predicts: with both follower gates inside the core rails, full scale at 20 uA per unit needs about 1.46 V of supply against 1.08 V at ss_cold.
+The row therefore stays in the pending list with its closed-point figures: at ss_cold the loop is closed from 0 to +0.1 FS in both ranges, with no peaking at the closed points, and at ss_hot from -0.2 FS to +0.2 FS, with at most 0.49 dB (200 uA range, -0.2 FS), both from the loop bench's point lines in the run of the project's copy above. This is the headroom limit of the topology. With both follower gates inside the core rails, full scale at 20 uA per unit needs about 1.46 V of supply against 1.08 V at ss_cold.
 
 ## Beyond full scale
 

@@ -7,7 +7,7 @@ The first run of `make model-records` failed at both slow corners, while tt, ff_
 
 ## Cause
 
-The small-signal figures were taken at the starting point of the 1 uA step, -1 uA on the 20 uA range and -10 uA on the 200 uA range. At ss_cold that is close to where the conducting follower's gate reaches its rail (about 1 uA per unit, architecture, input loop), so GN and GP no longer follow X as a lead-lag and the fitted share exceeded 1.
+The small-signal figures were taken at the starting point of the 1 uA step, -1 uA on the 20 uA range and -10 uA on the 200 uA range. At ss_cold that is close to where the conducting follower's gate reaches its rail (about 1 uA per unit), so GN and GP no longer follow X as a lead-lag and the fitted share exceeded 1.
 
 The static transfer is built along the input inverter's DC curve, one point per forced X level. Where the loop opens, X sits within millivolts of a rail while IN keeps moving, and the 10 mV X grid held no point there. The transfer then ended at about +-12 uA at ss_cold and at -60 uA and +42 uA at ss_hot on the 20 uA range, short of the 1.8 FS that the duty records reach.
 

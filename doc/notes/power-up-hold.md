@@ -41,3 +41,7 @@ With the drawn core extracted and the hysteresis switches moved, the powerup row
 
 - Cause: the event was the first point of the record. With VDD and VDDH both at 0, the operating point (reached only through ngspice's transient fallback) left 1.7 nV on GATE, and 10 % of VDDH is then 0 V, so the bench counted GATE as high. A copy of the run with GATE, VDD and VDDH written out showed no other point with GATE above 10 % of VDDH while VDD was invalid.
 - Fix: the bench also asks GATE to be above 1 mV before it counts it. GATE never exceeds 38 mV at any corner while VDD is below 0.7 V (gate_worst_v, `signoff sim signoff/spordel.toml powerup`, extracted core, all five corners and both supply ends), so the floor only removes the zero-supply point, and every corner then gives 0 events.
+
+## Start state
+
+The operating point of that bench converged only through ngspice's transient fallback, so its start state was whatever the fallback left. Both power-up benches now start every node and both supplies at 0 with `uic`, so no operating point is solved and the start is the same in every run. The 1 mV floor stays, because at that first point 10 % of VDDH is still 0 V.
