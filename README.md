@@ -64,7 +64,7 @@ Every figure below comes from `signoff run` on each configuration in `signoff/` 
 | drv_hv GATE edge and delay at 3.0 V (own rows) | 2 ns, 1.5 ns | 0.55 ns, 0.66 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone | met |
 | DRC and LVS of cc_core, cc_core_dual, ls_hv and drv_hv | 0 errors, match | 0, match | | layout | met |
 
-The chain's configuration gives SIGNOFF OPEN, because loop_peaking stands in `signoff/pending` with its figure and reason. The other five configurations give SIGNOFF PASS. The well loads moved the 20 uA delay at ss_cold from 7.90 ns to 8.36 ns, past the 8 ns stretch row, which is printed as missed.
+The chain's configuration gives SIGNOFF OPEN, because loop_peaking stands in `signoff/pending` with its figure and reason. The other five configurations give SIGNOFF PASS. The well loads moved the 20 uA delay at ss_cold from 7.90 ns to 8.36 ns (note on the well loads), past the 8 ns stretch row, which is printed as missed.
 
 ![GATE after a 1 uA step at tt](doc/img/delay20.png)
 

@@ -74,12 +74,14 @@ The input steps from minus to plus the overdrive and back, with 1 ns edges, as i
 
 | Overdrive | 20 uA range, model | 20 uA range, transistors | Overdrive | 200 uA range, model | 200 uA range, transistors |
 |---|---|---|---|---|---|
-| 0.3 uA | 7.89 ns | 9.55 ns | 3 uA | 2.87 ns | 3.00 ns |
-| 1 uA | 4.51 ns | 4.69 ns | 10 uA | 2.33 ns | 2.27 ns |
-| 5 uA | 2.90 ns | 2.91 ns | 50 uA | 1.93 ns | 1.79 ns |
-| 20 uA | 2.29 ns | 2.26 ns | 200 uA | 1.79 ns | 1.60 ns |
+| 0.3 uA | 8.02 ns | 9.50 ns | 3 uA | 3.02 ns | 3.08 ns |
+| 1 uA | 4.70 ns | 4.88 ns | 10 uA | 2.45 ns | 2.40 ns |
+| 5 uA | 3.04 ns | 3.05 ns | 50 uA | 2.02 ns | 1.89 ns |
+| 20 uA | 2.44 ns | 2.41 ns | 200 uA | 1.87 ns | 1.68 ns |
 
-At tt, from `make model-records` with the model of 6a53719 (the note on the model records gives every corner). The model is within 18 % of the transistors at every compared point at tt, and within 4 % at 1 uA. Its worst is 32 % at full scale on the 200 uA range at ss_cold, where the followers clamp (model note, accuracy).
+At tt, from the run of `make model-records` at 132b609 (the note on the model records gives every corner). The model is within 17 % of the transistors at every compared point at tt, and within 4 % at 1 uA. Its worst is 29 % at full scale on the 200 uA range at ss_cold, where the followers clamp (model note, accuracy).
+
+At ss_cold the delay does not fall monotonically with overdrive on the 20 uA range. The transistors give 8.36 ns at 1 uA and 9.31 ns at 5 uA, and the model 7.84 ns at 1 uA, 10.26 ns at 2 uA and 8.94 ns at 5 uA, all over the 8 ns of the stretch row and under the 15 ns of the binding row, which is judged at 1 uA. At ss_cold the loop bench finds the input loop closed only from 0 to +0.1 FS (2 uA), and beyond that the conducting follower's gate sits at its rail. A step from further out starts from that clamp and waits for the gate to come off the rail. A larger overdrive drives that recovery harder, so the delay peaks near the edge of the closed span and falls again towards full scale (5.28 ns at 20 uA). This reading rests on the loop bench's operating points, and no run separates the recovery from the rest of the delay.
 
 ## Rows of our own
 

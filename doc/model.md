@@ -51,15 +51,15 @@ The noise figures are those of the noise bench, run on the drawn core: `.noise` 
 
 ## Accuracy
 
-At tt the model bench gives 4.51 ns for the 1 uA delay on the 20 uA range against 4.69 ns from the transistors, an error of 3.9 %, and 2.33 ns against 2.27 ns for the 10 uA delay on the 200 uA range (model bench, extracted core). In the model records the error at 1 uA stays within 7.2 % at every corner, and every compared overdrive is within 19 % except one.
+At tt the model bench gives 4.70 ns for the 1 uA delay on the 20 uA range against 4.88 ns from the transistors, an error of 3.8 %, and 2.45 ns against 2.40 ns for the 10 uA delay on the 200 uA range (model bench at tt in `signoff run signoff/spordel.toml` at 132b609, every block extracted). In the model records the error at 1 uA stays within 6.2 % at every corner, and every compared overdrive is within 17 % except one.
 
 Where the model does worse:
 
-- At ss_cold, full scale on the 200 uA range, the model gives 3.05 ns against 2.31 ns (32 % slow). The followers clamp there (note on the input loop), and the recovery from the clamp depends on the follower gates, which the model moves with one linear lag.
-- At 0.3 uA, just beyond the hysteresis, the model is 14 % to 19 % fast at every corner.
-- The records' duty error agrees with the duty benches (duty20 and duty200) within 0.1 pts at 50 % and 90 % duty and within 0.5 pts at 10 % duty, except at ss_cold. There the model is 1.1 pts low at 50 % and 90 % on the 20 uA range (1.3 pts against 2.3 pts, 1.5 pts against 2.6 pts), and 0.3 pts to 0.5 pts low on the 200 uA range.
+- At ss_cold, full scale on the 200 uA range, the model gives 3.25 ns against 2.52 ns (29 % slow). The followers clamp there (note on the input loop), and the recovery from the clamp depends on the follower gates, which the model moves with one linear lag.
+- At 0.3 uA, just beyond the hysteresis, the model is 13 % to 17 % fast at every corner.
+- The records' duty error agrees with the duty benches (duty20 and duty200) within 0.07 pts at 50 % and 90 % duty and within 0.5 pts at 10 % duty, except at ss_cold. There the model is 1.1 pts and 1.2 pts low at 50 % and 90 % on the 20 uA range (1.23 pts against 2.34 pts, 1.45 pts against 2.67 pts), and 0.3 pts to 0.6 pts low on the 200 uA range.
 - The mismatch spread is 0.170 uA at tt against 0.131 uA and 0.118 uA from 30 transistor samples at -20 C and 110 C, and 1.23 uA against 1.06 uA and 0.92 uA on the 200 uA range. The two channels of the pair gave 0.15 uA to 0.19 uA each, so the 30-sample figures themselves spread by that much.
 
 No long record gave a period with chatter or a missing pulse at any corner in either range.
 
-The figures of this section come from the model records (`make model-records` with the model of 6a53719, the run folder kept outside the project), the model bench and the duty and offset rows of the CI run, and the offset200 bench of the model-records configuration.
+The figures of this section come from the run of `make model-records` at 132b609 (tabled in the note on the model records, with the duty benches of the same run), the model bench and the offset rows of `signoff run signoff/spordel.toml` at 132b609, and the offset200 bench of the model-records configuration at 132b609.

@@ -84,6 +84,23 @@ The failures at 2 uA are the design's, not the sweep's:
 - At ss_cold the loop is open at every point, zero input included, so there is no peaking figure.
 - The 20 uA delay at ff_cold is 12.6 ns, close to the 15 ns row.
 
+## Sweep on today's battery
+
+The sweep's guard checked the battery sizes of the 0.5 uA design and stopped `make iq-sweep` at once after the battery was balanced. It now reads today's battery (XPB 4 um by 0.5 um, XNB 2 um by 1 um, drawn for 0.25 uA per unit) and scales both widths by 1, 2, 4 and 8. `make iq-sweep` at 132b609 (the schematic with the drawn wells as loads, without the wiring of the level shifter and driver, two ngspice processes) gave:
+
+| Figure | Iq 0.25 uA (drawn) | Iq 0.5 uA | Iq 1 uA | Iq 2 uA |
+|---|---|---|---|---|
+| Iq per unit, tt / ss_cold / ss_hot | 0.34 / 0.22 / 0.30 uA | 0.64 / 0.36 / 0.57 uA | 1.17 / 0.60 / 1.04 uA | 2.19 / 0.87 / 1.86 uA |
+| delay20, worst | 6.38 ns, ss_cold | 6.35 ns, ss_cold | 6.73 ns, ss_cold | 7.44 ns, ss_cold |
+| delay200, worst | 3.25 ns, ss_cold | 3.49 ns, ss_cold | 4.27 ns, ss_cold | 5.36 ns, ss_cold |
+| Systematic offset, tt, -20 C / 27 C / 110 C | -0.059 / -0.081 / -0.028 uA | -0.072 / -0.101 / -0.055 uA | -0.088 / -0.134 / -0.098 uA | -0.096 / -0.176 / -0.168 uA |
+| Peaking, 20 uA range, worst where closed | 1.08 dB, ff_cold | 0.88 dB, ff_cold | 1.00 dB, ff_cold | failed: open at every point at ss_cold |
+| Peaking, 200 uA range, worst where closed | 1.12 dB, tt | 1.24 dB, tt | 1.25 dB, ff_cold | failed: open at every point at ss_cold |
+| Open loop points per range, of 45 | 15 | 15 | 15 | 16 |
+| GN / GP margin at ss_cold | 65 / 73 mV | 35 / 70 mV | 28 / 45 mV | 14 / 34 mV |
+
+At 2 uA the loop at ss_cold is open even at zero input, so the sweep prints no peaking there and exits non-zero, as it must. The drawn 0.25 uA keeps the most headroom and the lowest systematic offset, and its 20 uA delay is within 0.03 ns of the fastest point. The count of open loop points does not fall at any Iq of the sweep.
+
 ## Offset with mismatch
 
 Offset scales with the follower gm, so the mismatch part should fall with Iq as the systematic part does. We checked it with ten mismatch samples at tt and 110 C, on the project as committed in 0145d5e and on a copy of it with XPB and XNB at the 0.25 uA sizes above (`signoff sim signoff/spordel.toml offset20 --corner tt --samples 10 --at temp=110 -j 2`, schematic, the same seeds in both).
