@@ -16,3 +16,5 @@ Both were meant to be 2 uA.
 - Fix: every NMOS mirror of cc_bias and the battery is now built from one unit of 2 um by 1 um per finger. XNREF is ten such fingers at 1 uA each, and XNCAS, ten more fingers stacked on it, gives a gate one VGS above REF. XNPC, a cascode on XNPREF driven from that gate, holds XNPREF at the VDS of XNREF, so the PMOS line copies the reference at the same bias as XNB. The currents now agree within 10 nA at -20 C and 27 C and within 0.12 uA at 110 C.
 
 The same change halved the battery current to 1 uA, so Iq is 0.25 uA per follower unit (see the note on the follower quiescent current).
+
+Each figure of this note was run on the project as it stood when the figure was committed: f282a1d.

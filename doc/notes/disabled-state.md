@@ -23,3 +23,5 @@ Function bench, tt, schematic, after the fix (`signoff sim signoff/spordel.toml 
 | 200 uA | 64 mV | +1.8 FS | 7 nA |
 
 The rows disabled_in (150 mV, under the sg13_lv NMOS threshold of 0.27 V at ff_hot) and disabled_current (1 uA) hold these at every corner.
+
+Each figure of this note was run on the project as it stood when the figure was committed: 1ea6819.

@@ -96,3 +96,5 @@ The extracted pair costs 1.75 times the schematic, under the factor of 2 allowed
 ## Bench hazard
 
 A PULSE source with a pulse width of 0 does not give a sawtooth in ngspice. With a 1 ns rise, a width of 0 and a 499 ns fall, the input held its high value for the whole period and fell within the last nanosecond, so the first cut of dual_function counted five edge errors at tt. The sawtooths are now written out as PWL sources.
+
+Each figure of this note was run on the project as it stood when the figure was committed: 7830f6e.

@@ -15,3 +15,5 @@ The tap from the rail up to the Metal3 trunk has its Via1 below the rail's centr
 - The VSS and VDD trunks are each carried across the axis to their images on Metal3. The VDD trunk starts at the core PMOS row, so its strap crosses the lanes of both NMOS core channels on the layer above them.
 
 With this, `signoff run signoff/cc_core_dual.toml` gives zero DRC errors and an LVS match (178 devices and 12 ports).
+
+Each figure of this note was run on the project as it stood when the figure was committed: 30e1ee5.

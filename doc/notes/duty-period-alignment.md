@@ -6,3 +6,5 @@ The first whole run scored 100 points on duty_200u at ff_cold with 90 % duty, al
 - Fix: the fall now starts on the period boundary (500 ns to 501 ns), so the input crossing, and every GATE edge that answers it, lies inside the period that the meter scores. The ramp and the limits are unchanged.
 
 After the fix, `signoff sim signoff/spordel.toml duty200 --corner ff_cold --at duty=90` gives 0.93 points on the schematic.
+
+Each figure of this note was run on the project as it stood when the figure was committed: a3e8ced.

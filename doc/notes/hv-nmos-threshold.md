@@ -25,3 +25,5 @@ The same sweeps give the current per micron of a pull-down with the core supply 
 | ff_hot | 1.32 V, 3.6 V | 75.9 uA/um | 217 uA/um | 2.9 |
 
 ss_cold is the worst case by a factor of about two. A plain latch there needs pull-downs more than six times as wide as the latch PMOS, and that width loads A. A current-limited latch, or lv pull-downs under sg13_hv cascodes, avoids it. The ratio is taken at one VDS, so the sizing must be confirmed in the level shifter's own bench at ss_cold with the 3.6 V driver supply.
+
+Each figure of this note was run on the project as it stood when the figure was committed: ff47673.

@@ -28,3 +28,5 @@ Runs on copies of the extracted netlist at ff_cold, 20 uA range, each with one c
 The circuit change alone, with the old placement, still failed once at each ff corner on the slow crossing, through the AH to VBN wiring and the remaining AH to IN and AH to X wiring. With both changes the function bench gives 0 wrong periods in both ranges at ff_cold and ff_hot on the extracted core (`signoff sim signoff/spordel.toml function --corner ff_cold,ff_hot`), and the core's sign-off passes DRC, LVS and its delay row (`signoff run signoff/cc_core.toml`).
 
 The inv2 enable fault patch was regenerated for the new row order.
+
+Each figure of this note was run on the project as it stood when the figure was committed: c5c9fde.

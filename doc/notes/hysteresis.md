@@ -84,3 +84,5 @@ The function bench adds INOISE, a Gaussian current held for 1 ns, to its slow cr
 In the deck's form this is noise_rms = {35n + 125n*range200}. The value is an estimate from .noise, and it is the same at every corner, which overstates the noise at ss_cold by a factor of about 1.7 on the 200 uA range.
 
 With this noise and the hysteresis above the function deck shows no extra edge on the slow crossing at tt, ss_cold, ff_cold and ff_hot in either range (`signoff sim signoff/spordel.toml function --corner tt,ff_hot,ss_cold,ff_cold`, schematic). Its one error, at ff_cold and ff_hot on the 200 uA range, is the pulse after the step from -FS to -0.04 FS described in the input loop note, not chatter.
+
+Each figure of this note was run on the project as it stood when the figure was committed: a3e8ced, and c312767 for the present hysteresis current.

@@ -131,3 +131,5 @@ The function bench steps the input from -FS to -0.04 FS with a 1 ns edge. On the
 More capacitance did not remove the pulse at ff_hot in a copy of the deck, with ideal capacitors raising X to IN to 70 fF or X to GN and GP to 100 fF. The overshoot comes from the follower current that is still flowing when the input falls, and it needs a change to the stage rather than to its compensation.
 
 At ff_hot on the 200 uA range the compensated chain also stopped the function run at 8.84 us with "timestep too small" at node ibias, while the hysteresis was switching during the slow crossing. With a maximum internal step of 0.1 ns or 0.5 ns the same deck runs to the end and shows only the recovery pulse above, so the stop is numerical. The function deck now holds the step to 0.5 ns.
+
+Each figure of this note was run on the project as it stood when the figure was committed: a3e8ced, ab3eb4e for the headroom at the slow corners and adf1604 for the recorded attempts.

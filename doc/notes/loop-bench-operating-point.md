@@ -11,3 +11,5 @@ In both runs ngspice reported that gmin stepping and source stepping had failed,
 - Fix: the copies add `.nodeset v(in)={vdd/2} v(xdut.xcore.x)={vdd/2}` to the loop bench, the start that the quiescent-current sweep already uses. With it both copies converge at every point. The copy of the project as committed gives the same figures with and without the nodeset (ss_cold, 20 uA range: open_points = 7, gn_margin_mv = 37.447, gp_margin_mv = 79.941 both ways), so the nodeset moves no figure.
 
 The committed bench is unchanged, because the committed core does not need the nodeset. If a changed follower stage is adopted, the nodeset must go into bench/loop.sp with it.
+
+Each figure of this note was run on the project as it stood when the figure was committed: 638a660 and ae257eb.

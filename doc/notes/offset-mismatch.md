@@ -57,3 +57,5 @@ Most of the power is crowbar current of the input inverter and inv1 at their tri
 ## What is left
 
 The stretch row of 0.4 uA would need a lower sigma still. That needs the input inverter and inv1 to grow together, with equal lengths, which adds capacitance on IN and X and crowbar current, as the first attempt showed for inv1 alone. The 1 uA row does not need it, so it was not tried.
+
+Each figure of this note was run on the project as it stood when the figure was committed: a3e8ced for the first run and the first attempt, 0145d5e for the figures after the hysteresis change, and fb567e3 and 2a771f0 for the second attempt and the power.

@@ -45,3 +45,5 @@ With the drawn core extracted and the hysteresis switches moved, the powerup row
 ## Start state
 
 The operating point of that bench converged only through ngspice's transient fallback, so its start state was whatever the fallback left. Both power-up benches now start every node and both supplies at 0 with `uic`, so no operating point is solved and the start is the same in every run. The 1 mV floor stays, because at that first point 10 % of VDDH is still 0 V.
+
+Each figure of this note was run on the project as it stood when the figure was committed: a3e8ced, and 1a9a294 for the event count at both supplies off.
