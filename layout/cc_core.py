@@ -663,20 +663,30 @@ WELL_JUNCTION = {                # per um2 or um, F; grading voltage, V; exponen
 }
 
 
+def merged_wells(top):
+    """The drawn n-well of a cell, its shapes merged as the fab sees them."""
+    flat = top.copy(top.name + "_wells").flatten()
+    drawn = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == NWELL]
+    return gdstk.boolean(drawn, [], "or")
+
+
+def well_at(merged, x, y, where):
+    """The one merged well under a point, for its area and perimeter."""
+    hits = [polygon for polygon in merged if polygon.contain(x, y)]
+    if len(hits) != 1:
+        raise SystemExit(f"{where}: {len(hits)} wells under its tie")
+    return hits[0]
+
+
 def signal_wells(core, rows):
     """Net, row, area (um2) and perimeter (um) of every drawn n-well that is not on VDD."""
-    flat = core.top.copy(core.top.name + "_wells").flatten()
-    drawn = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == NWELL]
-    merged = gdstk.boolean(drawn, [], "or")
+    merged = merged_wells(core.top)
     found = []
     for row in rows:
         if row.kind != "p" or row.rail == "VDD":
             continue
-        x, y = row.shift + row.length / 2, row.y(-0.5)
-        hits = [polygon for polygon in merged if polygon.contain(x, y)]
-        if len(hits) != 1:
-            raise SystemExit(f"row {row.name}: {len(hits)} wells under its tie")
-        found.append((row.rail, row.name, hits[0].area(), hits[0].perimeter()))
+        well = well_at(merged, row.shift + row.length / 2, row.y(-0.5), f"row {row.name}")
+        found.append((row.rail, row.name, well.area(), well.perimeter()))
     return found
 
 

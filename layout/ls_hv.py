@@ -3,9 +3,8 @@
 import argparse
 from pathlib import Path
 
-import gdstk
-
-from cc_core import GATPOLY, METAL1, METAL2, METAL3, NWELL, VIA2, draw_png, snap, write_wells
+from cc_core import (GATPOLY, METAL1, METAL2, METAL3, NWELL, VIA2, draw_png, merged_wells, snap, well_at,
+                     write_wells)
 from drv_hv import METAL1_LABEL, METAL3_LABEL, RAIL, THICK_OXIDE, TIE, Drawing, row_ties
 
 # DEVICES
@@ -125,7 +124,7 @@ class Cell:
         return middle
 
     def check(self):
-        """No two drops of different nets may touch; the lanes of one net are one run each."""
+        """No two drops of different nets may touch."""
         for index, (net, x, y0, y1) in enumerate(self.drops):
             for other, ox, oy0, oy1 in self.drops[index + 1:]:
                 if net != other and abs(x - ox) < SPACE and y0 < oy1 + 0.21 and oy0 < y1 + 0.21:
@@ -256,15 +255,11 @@ def draw(cell):
 
 def ladder_wells(cell, wells, p_base):
     """Net, place, area and perimeter of each ladder well, from the drawn (merged) n-well."""
-    flat = cell.drawing.top.copy("ls_hv_wells").flatten()
-    drawn = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == NWELL]
-    merged = gdstk.boolean(drawn, [], "or")
+    merged = merged_wells(cell.drawing.top)
     found = []
     for net, name, x0, x1 in wells:
-        hits = [polygon for polygon in merged if polygon.contain(((x0 + x1) / 2, p_base - (TIE[0] + TIE[1]) / 2))]
-        if len(hits) != 1:
-            raise SystemExit(f"{name}: {len(hits)} wells under its tie")
-        found.append((net, f"well of {name}", hits[0].area(), hits[0].perimeter(), LADDER_BIAS[net]))
+        well = well_at(merged, (x0 + x1) / 2, p_base - (TIE[0] + TIE[1]) / 2, name)
+        found.append((net, f"well of {name}", well.area(), well.perimeter(), LADDER_BIAS[net]))
     return found
 
 
