@@ -31,7 +31,7 @@ The input node drives a CMOS inverter whose output X hangs the gates of a comple
 
 ## Results
 
-Every figure below comes from `signoff run` on each configuration in `signoff/` at 132b609, with every block extracted (capacitance only) and the drawn n-wells on signal nets as loads (note on the well loads). Later commits change only documents, tools, row descriptions and the pending list. Each figure is the worst over the corners that its row runs at (the five locked corners unless the row says otherwise), and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C. [The datasheet](doc/datasheet.md) gives both ranges side by side, the model's figures, the second channel and every row of our own.
+Every figure below comes from `signoff run` on each configuration in `signoff/` at 132b609, with every block extracted (capacitance only) and the drawn n-wells on signal nets as loads (note on the well loads). Later commits leave the circuits, the benches and the drawn geometry as they were. Each figure is the worst over the corners that its row runs at (the five locked corners unless the row says otherwise), and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C. [The datasheet](doc/datasheet.md) gives both ranges side by side, the model's figures, the second channel and every row of our own.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
