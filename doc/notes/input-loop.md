@@ -92,29 +92,25 @@ At ss_cold and ss_hot the loop opens within full scale, so the bench prints no p
 - ss_cold: in the first cut (Iq 0.5 uA) GN rested 39 mV under VDD and GP 78 mV over VSS at zero input; at Iq 0.25 uA with the balanced battery the margins are 65 mV and 73 mV (table below). The battery sources need about 80 mV to stay saturated. The loop is closed only at 0 and +0.1 FS, and GN reaches VDD already at -0.1 FS, where IN falls 15 mV.
 - ss_hot: closed to +-0.2 FS, open at +-FS, with GN at VDD at -FS and GP at VSS at +FS. IN then sits 68 mV under its rest at -FS.
 
-This is the failing case of DR3 of the design review, still open. The comparator still decides the sign, so the delay rows pass at these corners, but over most of the range IN is held by a follower with its gate at the rail rather than by the loop. A fix needs more headroom for the followers (their size, the replica current or Iq), not compensation. The attempts below try each of these.
+This is the failing case of DR3 of the design review, still open. The comparator still decides the sign, so the delay rows pass at these corners, but over most of the range IN is held by a follower with its gate at the rail rather than by the loop. A fix needs more headroom for the followers (their size, the replica current or Iq), not compensation.
 
-## Recorded attempts at the slow corners
+In the run of the loop attempts (`python3 tools/loop_attempts.py`, schematic, next section) the project's own copy gave:
 
-The first attempt was the quiescent-current sweep (see the note on the follower quiescent current): no Iq from 0.25 uA to 2 uA closes the loop at ss_cold, and a smaller Iq gives back only 10 mV to 15 mV of headroom per halving. Two more attempts were run, each on a copy of the project with the schematics changed, by `make loop-attempts` (tools/loop_attempts.py, here run as `python3 tools/loop_attempts.py --out` into a run folder of its own). The copies were made from the project before the hysteresis switches were moved (see the note on the hysteresis switch kick), which changes nothing in the loop bench's operating points. Every figure is from the schematic. The loop bench runs at ss_cold and ss_hot in both ranges, and delay20, delay200 and an operating point run at tt.
+| ss_cold, each range | ss_hot, each range | Margins at ss_cold, 20 uA range (VDD - GN / GP) | delay20 and delay200 at tt | IN capacitance, 20 uA range |
+|---|---|---|---|---|
+| closed 0 to +0.1 FS, 5 points open within FS | closed -0.2 to +0.2 FS, 2 points open within FS | 65 / 73 mV | 3.80 ns, 1.93 ns | 69.5 fF |
 
-- Second attempt, wide units: the followers and the replicas two or five times as wide, with the input inverter's PMOS at 0.7 of its width, which balances the two gate margins at ss_cold.
-- Third attempt, body on IN: the NMOS followers in an isolated p-well tied to IN and the NMOS replicas in one tied to X, so that their threshold drops by the body effect. The script sizes each well from the row of units with a dummy at each end and its tap ring, and adds its capacitance to the substrate as a load on IN and X. The IN well gives 50 fF from the kit's junction model, and the load is raised to the design review's 75 fF (DR14).
+The loop bench's point lines of that run show no peaking at the closed points at ss_cold and at most 0.49 dB at ss_hot (200 uA range, -0.2 FS). This is the headroom limit of the topology. With both follower gates inside the core rails, full scale at 20 uA per unit needs about 1.46 V of supply against 1.08 V at ss_cold.
 
-Three more copies were run to see how far each idea reaches. They are not among the three attempts recorded against the row.
+## Attempts at the slow corners
 
-| Copy | ss_cold, each range | ss_hot, 20 uA range | ss_hot, 200 uA range | Margins at ss_cold, 20 uA range (VDD - GN / GP) | delay20 and delay200 at tt | IN capacitance, 20 uA range |
-|---|---|---|---|---|---|---|
-| project as committed | closed 0 to +0.1 FS, 5 points open within FS | closed -0.2 to +0.2 FS, 2 open | the same | 65 / 73 mV | 3.80 ns, 1.93 ns | 69.5 fF |
-| wide units, 2x (second attempt) | closed -0.2 to +0.2 FS, 2 open | closed -FS to +0.2 FS, 1 open | the same | 101 / 76 mV | 4.46 ns, 1.94 ns | 92.4 fF |
-| wide units, 5x (second attempt) | closed -0.2 to +0.2 FS, 2 open | 1.06 dB, closed to +-1.8 FS | 0.19 dB, closed to +-1.8 FS | 123 / 103 mV | 4.87 ns, 2.09 ns | 170.5 fF |
-| body on IN (third attempt) | closed -0.2 to +0.1 FS, 3 open | closed -0.2 to +0.2 FS, 2 open | the same | 98 / 87 mV | 4.23 ns, 2.06 ns | 151.9 fF |
-| body on IN, inverter PMOS 1.2x (not recorded) | closed -0.2 to +0.1 FS, 3 open | closed -0.2 to +0.2 FS, 2 open | the same | 105 / 80 mV | 4.04 ns, 2.08 ns | 154.1 fF |
-| wide 5x and body on IN, inverter PMOS 1.1x (not recorded) | closed -FS to +0.2 FS, 1 open | 3.38 dB, closed to +-1.8 FS | 2.28 dB, closed to +-1.8 FS | 137 / 138 mV | 5.50 ns, 2.58 ns | 417.9 fF |
+Three attempts tried these ways to more headroom, and each is kept as a record of its own:
 
-No copy closes the loop over +-FS at ss_cold, so the loop_peaking row still has no figure there. The five times wider units close ss_hot with 1.06 dB, at a cost of 100 fF on IN and a 28 % longer 20 uA delay at tt. The combination of both ideas comes nearest at ss_cold, still open at +FS, while its ss_hot peaking of 3.38 dB breaks the 3 dB row and its IN capacitance is six times the drawn one. None of them was adopted, because none meets the row at both slow corners, and so the other rows were not run on them (`tools/loop_attempts.py --rows` was not run for this record).
+- the record of the Iq attempt, which swept Iq from 0.25 uA to 2 uA per unit (`make iq-sweep`);
+- the record of the wide-units attempt, with the followers and replicas two and five times as wide (`make loop-attempts`);
+- the record of the body-on-IN attempt, with the NMOS followers and replicas in isolated p-wells tied to IN and X (`make loop-attempts`).
 
-The row therefore stays in the pending list with its closed-point figures: at ss_cold the loop is closed from 0 to +0.1 FS in both ranges, with no peaking at the closed points, and at ss_hot from -0.2 FS to +0.2 FS, with at most 0.49 dB (200 uA range, -0.2 FS), both from the loop bench's point lines in the run of the project's copy above. This is the headroom limit of the topology. With both follower gates inside the core rails, full scale at 20 uA per unit needs about 1.46 V of supply against 1.08 V at ss_cold.
+None closes the loop over full scale at ss_cold, so loop_peaking stays in the pending list. The run of the loop attempts, the commit of its copies and the copies beyond the recorded attempts are described in the last two records.
 
 ## Beyond full scale
 
@@ -132,4 +128,4 @@ More capacitance did not remove the pulse at ff_hot in a copy of the deck, with 
 
 At ff_hot on the 200 uA range the compensated chain also stopped the function run at 8.84 us with "timestep too small" at node ibias, while the hysteresis was switching during the slow crossing. With a maximum internal step of 0.1 ns or 0.5 ns the same deck runs to the end and shows only the recovery pulse above, so the stop is numerical. The function deck now holds the step to 0.5 ns.
 
-Each figure of this note was run on the project as it stood when the figure was committed: a3e8ced, ab3eb4e for the headroom at the slow corners and adf1604 for the recorded attempts.
+Each figure of this note was run on the project as it stood when the figure was committed (a3e8ced), except those at Iq 0.25 uA in the section on headroom. Those come from the project's own copy in the run of the loop attempts and were committed in adf1604 and ab3eb4e. The commit that copy was made from was not recorded (record of the wide-units attempt).
