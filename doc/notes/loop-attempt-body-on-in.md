@@ -17,9 +17,9 @@ Two more copies show how far the idea reaches. They are not counted among the at
 
 ## Runs
 
-The copies were made and run by tools/loop_attempts.py, here as `python3 tools/loop_attempts.py --out` into a run folder of its own (`make loop-attempts` runs the same into build/loop_attempts), in the same run as the wide-units attempt and the project's own copy. The script archives the project at its current commit, patches the copy and runs `signoff sim signoff/spordel.toml --schematic -j 2` on it: the loop bench at ss_cold and ss_hot in both ranges, then delay20 and delay200 at tt. The IN capacitance comes from an AC run at tt on a second instance of cc_input and cc_pushpull held at the chain's rest voltages. Every figure is from the schematic.
+The copies were made and run by tools/loop_attempts.py, here as `python3 tools/loop_attempts.py --out` into a run folder of its own (`make loop-attempts` runs the same into build/loop_attempts), in the same run as the wide-units attempt and the project's own copy. The script archives the project at its current commit, patches the copy and runs `signoff sim signoff/spordel.toml --schematic -j 2` on it: the loop bench at ss_cold and ss_hot in both ranges, then delay20 and delay200 at tt. The loop bench's operating points start at mid-rail, as for the wide-units attempt. The IN capacitance comes from an AC run at tt on a second instance of cc_input and cc_pushpull held at the chain's rest voltages. Every figure is from the schematic.
 
-The commit of the copies was not recorded. The script prints it on its first line, but the figures were committed in adf1604 without it, with the remark that the copies predate the move of the hysteresis switches in a1c193d, which leaves the loop bench's operating points alone. The copies were therefore made from a commit between 638a660, which added the script, and 62d0c69, the last before a1c193d. They also predate the n-well loads of the drawn core on IN and X (note on the well loads).
+The commit of the copies was not recorded. The script prints it on its first line, but the figures were committed in adf1604 without it, with the remark that the copies predate the move of the hysteresis switches in a1c193d, which leaves the loop bench's operating points alone. The copies were therefore made from a commit between 638a660, which added the script, and 62d0c69, the last before a1c193d. Within that span the schematics differ only by the core's estimated wire loads, which 5e0b6e6 dropped, so whether the copies carry them is not known either. They also predate the n-well loads of the drawn core on IN and X (note on the well loads).
 
 ## Figures
 

@@ -11,11 +11,11 @@ Each width is a copy of the project with these schematic changes and no other:
 
 ## Runs
 
-Both copies were made and run by tools/loop_attempts.py, here as `python3 tools/loop_attempts.py --out` into a run folder of its own (`make loop-attempts` runs the same into build/loop_attempts). The script archives the project at its current commit, patches the copy and runs `signoff sim signoff/spordel.toml --schematic -j 2` on it: the loop bench at ss_cold and ss_hot in both ranges, then delay20 and delay200 at tt. Every figure is from the schematic. Each copy starts the loop bench's operating points at mid-rail, because some of the changed stages found none at zero input otherwise. The project's own copy, run the same way, shows that this moves no figure.
+Both copies were made and run by tools/loop_attempts.py, here as `python3 tools/loop_attempts.py --out` into a run folder of its own (`make loop-attempts` runs the same into build/loop_attempts). The script archives the project at its current commit, patches the copy and runs `signoff sim signoff/spordel.toml --schematic -j 2` on it: the loop bench at ss_cold and ss_hot in both ranges, then delay20 and delay200 at tt. Every figure is from the schematic. Each copy starts the loop bench's operating points at mid-rail, because the bench found no operating point at zero input for some of the changed stages. The project's own copy, run the same way, shows that this moves no figure.
 
 The IN capacitance is that of cc_input and cc_pushpull alone at tt. A second instance of both sits beside the chain with every pin but IN held at the chain's rest voltages, and an AC run gives the current into IN.
 
-The commit of the copies was not recorded. The script prints it on its first line, but the figures were committed in adf1604 without it, with the remark that the copies predate the move of the hysteresis switches in a1c193d, which leaves the loop bench's operating points alone. The copies were therefore made from a commit between 638a660, which added the script, and 62d0c69, the last before a1c193d. They also predate the well loads of the drawn core (note on the well loads), so no n-well load sits on IN or X in them.
+The commit of the copies was not recorded. The script prints it on its first line, but the figures were committed in adf1604 without it, with the remark that the copies predate the move of the hysteresis switches in a1c193d, which leaves the loop bench's operating points alone. The copies were therefore made from a commit between 638a660, which added the script, and 62d0c69, the last before a1c193d. Within that span the schematics differ only by the core's estimated wire loads, which 5e0b6e6 dropped, so whether the copies carry them is not known either. They also predate the well loads of the drawn core (note on the well loads), so no n-well load sits on IN or X in them.
 
 ## Figures
 
