@@ -8,8 +8,9 @@ CROSSINGS := ss_cold,ss_cold_3v0,ff_hot_low,ff_hot_low_3v0,ss_cold_bcs,ff_cold_w
 CROSSINGS_OUT ?= build/crossings
 LOCKED := tt,ss_cold,ss_hot,ff_cold,ff_hot
 RECORDS_OUT ?= build/model_records
+SKEW_OUT ?= build/skew
 
-.PHONY: setup function sim tables pytest layout layout-png signoff test iq-sweep loop-attempts plots crossings model-records
+.PHONY: setup function sim tables pytest layout layout-png signoff test iq-sweep loop-attempts plots crossings model-records skew
 
 # The layout script needs the kit's PCells, which run only in the klayout module of $(PYTHON_EXE).
 setup:
@@ -56,6 +57,14 @@ crossings: setup layout
 	signoff sim crossings/cc_core_crossings.toml core_delay --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/cc_core
 	signoff sim crossings/cc_core_dual_crossings.toml core_dual_delay --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/cc_core_dual
 	signoff sim crossings/spordel_crossings.toml delay20 delay200 loop --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSSINGS_OUT)/spordel
+
+# The function and recovery benches at the skewed corners, with the recovery step to 0.02 FS as well as 0.04 FS.
+# The record is written even when a run shows wrong pulses, so that failures are kept too.
+SKEW_NAME ?= the run of `make skew` at $(shell git rev-parse --short HEAD)
+skew: setup layout
+	-signoff sim records/skew.toml function --corner sf_cold,fs_hot --samples 0 -j 4 --out $(SKEW_OUT)/function
+	-signoff sim records/skew.toml recovery --corner sf_cold,fs_hot --at final=0.02,0.04 --samples 0 -j 4 --out $(SKEW_OUT)/recovery
+	$(PYTHON) tools/skew_record.py $(SKEW_OUT) --name '$(SKEW_NAME)' > doc/notes/skew-record.md
 
 # The model's delay sweep and long PWM records at every locked corner, with their tables and plots (model note).
 # The tables name the run with the commit it ran on, and the duty plot takes the transistor duty rows of the same commit.
