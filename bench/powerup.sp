@@ -5,7 +5,7 @@ Spordel power-up, VDDH first, VDD brown-out and VDD first
 .control
 save v(gate) v(vdd) v(vddh) i(vddh)
 * Both supplies start at 0 with every node, so the start state is definite and no operating point is solved.
-tran 0.5n 9400n 0 0.5n uic
+tran 1n 9400n 0 20n uic
 
 * GATE ONCE VALID
 * With +FS in, GATE must reach 90 % of VDDH after each power-up, else no event count is printed.
@@ -44,9 +44,11 @@ meas tran release_vdd find v(vdd) when v(gate)=$&gate_half rise=1 from=1300n to=
 meas tran hold_vdd find v(vdd) when v(gate)=$&gate_half fall=1 from=2700n to=3700n
 
 * DRIVER SUPPLY CURRENT
-* Static VDDH current with VDD at 0 and with VDD valid and GATE high, mostly the hold detector.
+* Static VDDH current with VDD at 0 and with VDD valid and GATE high, mostly the hold detector. The VDD-off
+* current is taken at the end of the brown-out, because the detector is still settling 0.3 us after VDDH
+* reaches its value at the cold corners.
 let iddh = -1e6*i(vddh)
-meas tran iddh_off_ua avg iddh from=1100n to=1300n
+meas tran iddh_off_ua avg iddh from=3800n to=4000n
 meas tran iddh_on_ua avg iddh from=2500n to=2700n
 .endc
 .end

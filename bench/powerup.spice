@@ -11,6 +11,12 @@
 .param fs={20u*(1+9*range200)}
 .option method=gear reltol=1e-4
 
+* TIME STEP
+* The decks cap the step at 20 ns and tighten the truncation error to trtol=1 in place of a flat 0.5 ns
+* ceiling. Steps stay short wherever GATE, the hold or the core move and grow on the flat stretches, so
+* one full sequence costs about 6 s in place of 38 s (note on the power-up bench time).
+.option trtol=1
+
 * SUPPLY SEQUENCE
 * VDD edges take 1 us (1.2 V/us at tt) while VDDH is up.
 * 0 to 1.3 us      VDDH rises in 1 us, VDD at 0

@@ -5,7 +5,7 @@ Spordel power-up with the input at -FS, VDDH first, VDD brown-out and VDD first
 .control
 save v(gate) v(vdd) v(vddh)
 * Both supplies start at 0 with every node, so the start state is definite and no operating point is solved.
-tran 0.5n 9400n 0 0.5n uic
+tran 1n 9400n 0 20n uic
 
 * GATE AT ANY TIME
 * With -FS in, GATE must stay low throughout, so an event is any interval with GATE above 10 % of VDDH
