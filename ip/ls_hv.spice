@@ -22,18 +22,21 @@ XMycap VDDH Y VDDH VDDH sg13_hv_pmos w=2u l=1u ng=1          ; about 10 fF to VD
 * as VDDH passes 0.8 V to 1 V.
 
 * VDD-GOOD REFERENCE
-XMref1 ref_1 ref_1 VDDH VDDH sg13_hv_pmos w=0.3u l=2u ng=1        ; four equal diodes put vdd_ref at VDDH/4
-XMref2 ref_2 ref_2 ref_1 ref_1 sg13_hv_pmos w=0.3u l=2u ng=1      ; long and narrow, about 0.1 uA at tt
-XMref3 vdd_ref vdd_ref ref_2 ref_2 sg13_hv_pmos w=0.3u l=2u ng=1  ; each diode in its own well, so all four match
-XMref4 VSS VSS vdd_ref vdd_ref sg13_hv_pmos w=0.3u l=2u ng=1      ; vdd_ref is 0.75 V at 3.0 V and 0.9 V at 3.6 V
+XMref1 ref_1 ref_1 VDDH VDDH sg13_hv_pmos w=0.6u l=4u ng=1        ; four equal diodes put vdd_ref at VDDH/4
+XMref2 ref_2 ref_2 ref_1 ref_1 sg13_hv_pmos w=0.6u l=4u ng=1      ; about 0.1 uA at tt, 2.4 um2 each for 3.5 mV of hold spread
+XMref3 vdd_ref vdd_ref ref_2 ref_2 sg13_hv_pmos w=0.6u l=4u ng=1  ; each diode in its own well, so all four match
+XMref4 VSS VSS vdd_ref vdd_ref sg13_hv_pmos w=0.6u l=4u ng=1      ; vdd_ref is 0.75 V at 3.0 V and 0.9 V at 3.6 V
 
 * VDD-GOOD COMPARATOR
-* vdd_low is pulled up by the reference current and down by XMsense, so with VDD at 0 its
-* only DC state is high and the hold needs nothing from the core domain.
-XMcompare mirror vdd_ref VSS VSS sg13_hv_nmos w=0.6u l=1u ng=1  ; reference current; 1 um long so that the drawn detector keeps up with a 1 V/us brown-out
-XMmirror1 mirror mirror VDDH VDDH sg13_hv_pmos w=1u l=1u ng=1   ; diode of the 1 to 1 mirror
-XMmirror2 vdd_low mirror VDDH VDDH sg13_hv_pmos w=1u l=1u ng=1  ; sources the reference current into vdd_low
-XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1      ; 3/4 of XMcompare, so VDD must pass vdd_ref by some tens of mV to release
+* vdd_low is pulled up by twice the reference current and down by XMsense, so with VDD at 0 its
+* only DC state is high and the hold needs nothing from the core domain. The pair is built of
+* 0.45 um fingers, and XMsense is longer than XMcompare: the longer sense device raises the
+* threshold in weak inversion (the cold, 3.0 V end) more than in strong inversion (the hot,
+* 3.6 V end), which a narrower sense device would do the other way round.
+XMcompare mirror vdd_ref VSS VSS sg13_hv_nmos w=0.9u l=2.5u ng=2  ; reference current, a third of the detector's 6 uA at the slow corners
+XMmirror1 mirror mirror VDDH VDDH sg13_hv_pmos w=1u l=2u ng=1     ; one unit of the mirror
+XMmirror2 vdd_low mirror VDDH VDDH sg13_hv_pmos w=2u l=2u ng=2    ; two units, so vdd_low charges at twice the reference current in a brown-out
+XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=1.8u l=3.2u ng=4        ; VDD must pass vdd_ref by about 40 mV at ss_cold to carry the mirror's current
 
 * HOLD
 * The MOS capacitors pull each hold node toward its VDD-low level while VDDH ramps and the

@@ -13,6 +13,8 @@ from drv_hv import METAL1_LABEL, METAL3_LABEL, RAIL, THICK_OXIDE, TIE, Drawing, 
 LOW_N = ("xminvn", "nmos", 1, 0.13, 1, "A", "a_n", "mos")
 LOW_P = ("xminvp", "pmos", 2, 0.13, 1, "A", "a_n", "mos")
 # One column per NMOS and PMOS pair, left to right, both left-aligned and sharing the column's drain drop.
+# The detector's columns run in signal order from the VDD-good pair to the hold inverter, so vdd_low,
+# whose every femtofarad slows the brown-out hold, spans only the three columns at its ends.
 COLUMNS = [
     (("xmn1", "nmosHV", 8, 0.45, 4, "A", "y_n", "mos"),              # the matched pull-downs side by side,
      ("xmp1", "pmosHV", 1, 0.45, 1, "y_latch", "y_n", "mos")),       # under the latch pair
@@ -28,22 +30,22 @@ COLUMNS = [
      ("xmholdp", "pmosHV", 0.6, 0.45, 1, "vdd_good", "hold", "mos")),
     (("xmgoodcap", "nmosHV", 1, 0.45, 1, "vdd_good", None, "cap"),
      ("xmholdcap", "pmosHV", 1, 0.45, 1, "hold", None, "cap")),
-    (("xmgoodn", "nmosHV", 0.5, 0.45, 1, "vdd_low", "vdd_good", "mos"),
-     ("xmgoodp", "pmosHV", 0.3, 0.9, 1, "vdd_low", "vdd_good", "mos")),
+    (("xmcompare", "nmosHV", 0.9, 2.5, 2, "vdd_ref", "mirror", "mos"),   # the VDD-good pair in 0.45 um fingers,
+     ("xmmirror1", "pmosHV", 1, 2, 1, "mirror", "mirror", "diode")),     # side by side under the mirror's units
+    (("xmsense", "nmosHV", 1.8, 3.2, 4, "VDD", "vdd_low", "mos"),
+     ("xmmirror2", "pmosHV", 2, 2, 2, "mirror", "vdd_low", "mos")),
     (None,
      ("xmlowcap", "pmosHV", 0.5, 0.45, 1, "vdd_low", None, "cap")),
-    (("xmsense", "nmosHV", 0.45, 1, 1, "VDD", "vdd_low", "mos"),     # the VDD-good pair side by side,
-     ("xmmirror2", "pmosHV", 1, 1, 1, "mirror", "vdd_low", "mos")),  # under the mirror pair
-    (("xmcompare", "nmosHV", 0.6, 1, 1, "vdd_ref", "mirror", "mos"),
-     ("xmmirror1", "pmosHV", 1, 1, 1, "mirror", "mirror", "diode")),
+    (("xmgoodn", "nmosHV", 0.5, 0.45, 1, "vdd_low", "vdd_good", "mos"),
+     ("xmgoodp", "pmosHV", 0.3, 0.9, 1, "vdd_low", "vdd_good", "mos")),
 ]
 # The VDD-good reference: four equal diodes in one orientation at the end of the PMOS row, the first on
 # the VDDH well, each of the others on a well of its own tied to its source, the drain of the one before.
 LADDER = [
-    ("xmref1", "pmosHV", 0.3, 2, 1, "ref_1", "ref_1", "VDDH"),
-    ("xmref2", "pmosHV", 0.3, 2, 1, "ref_2", "ref_2", "ref_1"),
-    ("xmref3", "pmosHV", 0.3, 2, 1, "vdd_ref", "vdd_ref", "ref_2"),
-    ("xmref4", "pmosHV", 0.3, 2, 1, "VSS", "VSS", "vdd_ref"),
+    ("xmref1", "pmosHV", 0.6, 4, 1, "ref_1", "ref_1", "VDDH"),
+    ("xmref2", "pmosHV", 0.6, 4, 1, "ref_2", "ref_2", "ref_1"),
+    ("xmref3", "pmosHV", 0.6, 4, 1, "vdd_ref", "vdd_ref", "ref_2"),
+    ("xmref4", "pmosHV", 0.6, 4, 1, "VSS", "VSS", "vdd_ref"),
 ]
 # Rest bias of each ladder well against VSS: the four diodes split VDDH in equal steps.
 LADDER_BIAS = {"ref_1": "3*vddh/4", "ref_2": "vddh/2", "vdd_ref": "vddh/4"}
