@@ -15,7 +15,7 @@ XMcap VDDH y_latch VDDH VDDH sg13_hv_pmos w=2u l=0.45u ng=1  ; about 4.6 fF to V
 * OUTPUT
 XMon Y y_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1            ; drives 5 fF of driver input, 5 fF of wire and XMycap
 XMop Y y_n VDDH VDDH sg13_hv_pmos w=2u l=0.45u ng=1          ; twice the NMOS for about equal edges
-XMycap VDDH Y VDDH VDDH sg13_hv_pmos w=2u l=1u ng=1          ; about 10 fF to VDDH, see below
+XMycap VDDH Y VDDH VDDH sg13_hv_pmos w=2u l=1.2u ng=1        ; about 12 fF to VDDH, see below
 
 * XMycap makes Y ride up with VDDH while every hv device is still below threshold. Without
 * it the much wider driver wakes first, sees Y near VDDH/3 and can pull GATE up to VDDH
@@ -29,14 +29,15 @@ XMref4 VSS VSS vdd_ref vdd_ref sg13_hv_pmos w=0.6u l=4u ng=1      ; vdd_ref is 0
 
 * VDD-GOOD COMPARATOR
 * vdd_low is pulled up by twice the reference current and down by XMsense, so with VDD at 0 its
-* only DC state is high and the hold needs nothing from the core domain. The pair is built of
-* 0.45 um fingers, and XMsense is longer than XMcompare: the longer sense device raises the
-* threshold in weak inversion (the cold, 3.0 V end) more than in strong inversion (the hot,
-* 3.6 V end), which a narrower sense device would do the other way round.
+* only DC state is high and the hold needs nothing from the core domain. Both NMOS devices are
+* built of 0.45 um fingers, and XMsense is shorter than XMcompare. The shorter device gains more
+* current in strong inversion (hot, 3.6 V) than in weak inversion (cold, 3.0 V), so the threshold
+* stays close to VDDH/4 plus about 30 mV at every corner, where a narrower sense device of the same
+* length would add about 90 mV at the hot, 3.6 V end.
 XMcompare mirror vdd_ref VSS VSS sg13_hv_nmos w=0.9u l=2.5u ng=2  ; reference current, a third of the detector's 6 uA at the slow corners
-XMmirror1 mirror mirror VDDH VDDH sg13_hv_pmos w=1u l=2u ng=1     ; one unit of the mirror
-XMmirror2 vdd_low mirror VDDH VDDH sg13_hv_pmos w=2u l=2u ng=2    ; two units, so vdd_low charges at twice the reference current in a brown-out
-XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=1.8u l=3.2u ng=4        ; VDD must pass vdd_ref by about 40 mV at ss_cold to carry the mirror's current
+XMmirror1 mirror mirror VDDH VDDH sg13_hv_pmos w=1u l=3u ng=1     ; one unit of the mirror
+XMmirror2 vdd_low mirror VDDH VDDH sg13_hv_pmos w=2u l=3u ng=2    ; two units, so vdd_low charges at twice the reference current in a brown-out
+XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=0.9u l=1.6u ng=2        ; short, two fingers to keep the drain small on vdd_low
 
 * HOLD
 * The MOS capacitors pull each hold node toward its VDD-low level while VDDH ramps and the
