@@ -22,10 +22,10 @@ XMycap VDDH Y VDDH VDDH sg13_hv_pmos w=2u l=1.2u ng=1        ; about 12 fF to VD
 * as VDDH passes 0.8 V to 1 V.
 
 * VDD-GOOD REFERENCE
-XMref1 ref_1 ref_1 VDDH VDDH sg13_hv_pmos w=0.6u l=4u ng=1        ; four equal diodes put vdd_ref at VDDH/4
-XMref2 ref_2 ref_2 ref_1 ref_1 sg13_hv_pmos w=0.6u l=4u ng=1      ; about 0.1 uA at tt, 2.4 um2 each for 3.5 mV of hold spread
-XMref3 vdd_ref vdd_ref ref_2 ref_2 sg13_hv_pmos w=0.6u l=4u ng=1  ; each diode in its own well, so all four match
-XMref4 VSS VSS vdd_ref vdd_ref sg13_hv_pmos w=0.6u l=4u ng=1      ; vdd_ref is 0.75 V at 3.0 V and 0.9 V at 3.6 V
+XMref1 ref_1 ref_1 VDDH VDDH sg13_hv_pmos w=1.2u l=6u ng=1        ; four equal diodes put vdd_ref at VDDH/4
+XMref2 ref_2 ref_2 ref_1 ref_1 sg13_hv_pmos w=1.2u l=6u ng=1      ; about 0.1 uA at tt, 7.2 um2 each for 2 mV of hold spread
+XMref3 vdd_ref vdd_ref ref_2 ref_2 sg13_hv_pmos w=1.2u l=6u ng=1  ; each diode in its own well, so all four match
+XMref4 VSS VSS vdd_ref vdd_ref sg13_hv_pmos w=1.2u l=6u ng=1      ; vdd_ref is 0.75 V at 3.0 V and 0.9 V at 3.6 V
 
 * VDD-GOOD COMPARATOR
 * vdd_low is pulled up by twice the reference current and down by XMsense, so with VDD at 0 its
@@ -37,7 +37,7 @@ XMref4 VSS VSS vdd_ref vdd_ref sg13_hv_pmos w=0.6u l=4u ng=1      ; vdd_ref is 0
 XMcompare mirror vdd_ref VSS VSS sg13_hv_nmos w=0.9u l=2.5u ng=2  ; reference current, a third of the detector's 6 uA at the slow corners
 XMmirror1 mirror mirror VDDH VDDH sg13_hv_pmos w=1u l=3u ng=1     ; one unit of the mirror
 XMmirror2 vdd_low mirror VDDH VDDH sg13_hv_pmos w=2u l=3u ng=2    ; two units, so vdd_low charges at twice the reference current in a brown-out
-XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=0.9u l=1.6u ng=2        ; short, two fingers to keep the drain small on vdd_low
+XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=0.9u l=1.7u ng=2        ; short, two fingers to keep the drain small on vdd_low
 
 * HOLD
 * The MOS capacitors pull each hold node toward its VDD-low level while VDDH ramps and the
@@ -45,9 +45,9 @@ XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=0.9u l=1.6u ng=2        ; short, two 
 XMlowcap VDDH vdd_low VDDH VDDH sg13_hv_pmos w=0.5u l=0.45u ng=1   ; about 1.2 fF to VDDH, kept small because it slows the brown-out response
 XMgoodcap VSS vdd_good VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     ; about 2.3 fF to VSS
 XMholdcap VDDH hold VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1      ; about 2.3 fF to VDDH
-XMgoodn vdd_good vdd_low VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  ; NMOS over three times the PMOS puts the trip near 1 V, so a brown-out is seen early
+XMgoodn vdd_good vdd_low VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1  ; NMOS over five times the PMOS puts the trip below 1 V, so a brown-out is seen early
 XMgoodp vdd_good vdd_low VDDH VDDH sg13_hv_pmos w=0.3u l=0.9u ng=1   ; weak pull-up, only drives the hold inverter; the narrowest hv PCell width at twice the length keeps the W/L of 0.15 by 0.45
 XMholdn hold vdd_good VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1    ; small inverter into XMhold
-XMholdp hold vdd_good VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u ng=1  ; PMOS twice the NMOS
+XMholdp hold vdd_good VDDH VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1  ; PMOS four times the NMOS, for a fast rise of hold in a brown-out
 XMhold y_n hold VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1           ; 1 mA at 3.6 V, ss_cold, 5.6 times a fully-on XMp1, so it flips a latch left with GATE high
 .ends

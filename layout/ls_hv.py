@@ -27,25 +27,25 @@ COLUMNS = [
     (None,
      ("xmycap", "pmosHV", 2, 1.2, 1, "Y", None, "cap")),
     (("xmholdn", "nmosHV", 0.3, 0.45, 1, "vdd_good", "hold", "mos"),
-     ("xmholdp", "pmosHV", 0.6, 0.45, 1, "vdd_good", "hold", "mos")),
+     ("xmholdp", "pmosHV", 1.2, 0.45, 1, "vdd_good", "hold", "mos")),
     (("xmgoodcap", "nmosHV", 1, 0.45, 1, "vdd_good", None, "cap"),
      ("xmholdcap", "pmosHV", 1, 0.45, 1, "hold", None, "cap")),
     (("xmcompare", "nmosHV", 0.9, 2.5, 2, "vdd_ref", "mirror", "mos"),   # the VDD-good pair in 0.45 um fingers,
      ("xmmirror1", "pmosHV", 1, 3, 1, "mirror", "mirror", "diode")),     # side by side under the mirror's units
-    (("xmsense", "nmosHV", 0.9, 1.6, 2, "VDD", "vdd_low", "mos"),
+    (("xmsense", "nmosHV", 0.9, 1.7, 2, "VDD", "vdd_low", "mos"),
      ("xmmirror2", "pmosHV", 2, 3, 2, "mirror", "vdd_low", "mos")),
     (None,
      ("xmlowcap", "pmosHV", 0.5, 0.45, 1, "vdd_low", None, "cap")),
-    (("xmgoodn", "nmosHV", 0.5, 0.45, 1, "vdd_low", "vdd_good", "mos"),
+    (("xmgoodn", "nmosHV", 0.8, 0.45, 1, "vdd_low", "vdd_good", "mos"),
      ("xmgoodp", "pmosHV", 0.3, 0.9, 1, "vdd_low", "vdd_good", "mos")),
 ]
 # The VDD-good reference: four equal diodes in one orientation at the end of the PMOS row, the first on
 # the VDDH well, each of the others on a well of its own tied to its source, the drain of the one before.
 LADDER = [
-    ("xmref1", "pmosHV", 0.6, 4, 1, "ref_1", "ref_1", "VDDH"),
-    ("xmref2", "pmosHV", 0.6, 4, 1, "ref_2", "ref_2", "ref_1"),
-    ("xmref3", "pmosHV", 0.6, 4, 1, "vdd_ref", "vdd_ref", "ref_2"),
-    ("xmref4", "pmosHV", 0.6, 4, 1, "VSS", "VSS", "vdd_ref"),
+    ("xmref1", "pmosHV", 1.2, 6, 1, "ref_1", "ref_1", "VDDH"),
+    ("xmref2", "pmosHV", 1.2, 6, 1, "ref_2", "ref_2", "ref_1"),
+    ("xmref3", "pmosHV", 1.2, 6, 1, "vdd_ref", "vdd_ref", "ref_2"),
+    ("xmref4", "pmosHV", 1.2, 6, 1, "VSS", "VSS", "vdd_ref"),
 ]
 # Rest bias of each ladder well against VSS: the four diodes split VDDH in equal steps.
 LADDER_BIAS = {"ref_1": "3*vddh/4", "ref_2": "vddh/2", "vdd_ref": "vddh/4"}
@@ -64,6 +64,7 @@ LANES = {"A": 0, "a_n": 1, "vdd_good": 2, "hold": 3, "vdd_low": 4, "y_n": 5, "Y"
 # downwards from its VDDH rail, so both rows face their gates into the channel.
 LEFT = 0.8
 DROP_OFFSET = 0.35             # drain drop beside the Activ
+VDD_GOOD_CLEAR = 1.0           # extra room between the vdd_good drop and the vdd_low gate drops beside it
 COLUMN_GAP = 1.0               # drain drop to the next device's Activ
 LANE_PITCH = 0.6
 LANE_CLEAR = 0.6               # gate pickup to the nearest lane
@@ -173,6 +174,9 @@ def draw(cell):
         placed = [(spec, cell.place(spec, x, base, flipped)) for spec, base, flipped
                   in zip(pair, (0.0, p_base), (False, True)) if spec is not None]
         out = snap(max(device.right for _, device in placed) + DROP_OFFSET)
+        # vdd_good falls as vdd_low rises, so coupling between their drops slows the brown-out hold
+        if any(spec[6] == "vdd_good" for spec, _ in placed):
+            out = snap(out + VDD_GOOD_CLEAR)
         for (name, kind, width, length, fingers, gate, drain, role), device in placed:
             pickup = snap((device.gates[0] + device.gates[-1]) / 2)
             stub = device.gate(pickup)
