@@ -15,7 +15,7 @@ XMcap VDDH y_latch VDDH VDDH sg13_hv_pmos w=2u l=0.45u ng=1  ; about 4.6 fF to V
 * OUTPUT
 XMon Y y_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1            ; drives 5 fF of driver input, 5 fF of wire and XMycap
 XMop Y y_n VDDH VDDH sg13_hv_pmos w=2u l=0.45u ng=1          ; twice the NMOS for about equal edges
-XMycap VDDH Y VDDH VDDH sg13_hv_pmos w=2u l=1.2u ng=1        ; about 12 fF to VDDH, see below
+XMycap VDDH Y VDDH VDDH sg13_hv_pmos w=2u l=1.5u ng=1        ; about 15 fF to VDDH, see below
 
 * XMycap makes Y ride up with VDDH while every hv device is still below threshold. Without
 * it the much wider driver wakes first, sees Y near VDDH/3 and can pull GATE up to VDDH
@@ -37,7 +37,7 @@ XMref4 VSS VSS vdd_ref vdd_ref sg13_hv_pmos w=1.2u l=6u ng=1      ; vdd_ref is 0
 XMcompare mirror vdd_ref VSS VSS sg13_hv_nmos w=0.9u l=2.5u ng=2  ; reference current, a third of the detector's 6 uA at the slow corners
 XMmirror1 mirror mirror VDDH VDDH sg13_hv_pmos w=1u l=3u ng=1     ; one unit of the mirror
 XMmirror2 vdd_low mirror VDDH VDDH sg13_hv_pmos w=2u l=3u ng=2    ; two units, so vdd_low charges at twice the reference current in a brown-out
-XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=0.9u l=1.7u ng=2        ; short, two fingers to keep the drain small on vdd_low
+XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=1.8u l=2.8u ng=2        ; two 0.9 um fingers, so one drain strip on vdd_low
 
 * HOLD
 * The MOS capacitors pull each hold node toward its VDD-low level while VDDH ramps and the
