@@ -23,21 +23,20 @@ XMycap VDDH Y VDDH VDDH sg13_hv_pmos w=2u l=1.5u ng=1        ; about 15 fF to VD
 
 * VDD-GOOD REFERENCE
 XMref1 ref_1 ref_1 VDDH VDDH sg13_hv_pmos w=1.2u l=6u ng=1        ; four equal diodes put vdd_ref at VDDH/4
-XMref2 ref_2 ref_2 ref_1 ref_1 sg13_hv_pmos w=1.2u l=6u ng=1      ; about 0.1 uA at tt, 7.2 um2 each for 2 mV of hold spread
+XMref2 ref_2 ref_2 ref_1 ref_1 sg13_hv_pmos w=1.2u l=6u ng=1      ; 7.2 um2 each for 2 mV of hold spread
 XMref3 vdd_ref vdd_ref ref_2 ref_2 sg13_hv_pmos w=1.2u l=6u ng=1  ; each diode in its own well, so all four match
 XMref4 VSS VSS vdd_ref vdd_ref sg13_hv_pmos w=1.2u l=6u ng=1      ; vdd_ref is 0.75 V at 3.0 V and 0.9 V at 3.6 V
 
 * VDD-GOOD COMPARATOR
 * vdd_low is pulled up by twice the reference current and down by XMsense, so with VDD at 0 its
-* only DC state is high and the hold needs nothing from the core domain. Both NMOS devices are
-* built of 0.45 um fingers, and XMsense is shorter than XMcompare. The shorter device gains more
-* current in strong inversion (hot, 3.6 V) than in weak inversion (cold, 3.0 V), so the threshold
-* stays close to VDDH/4 plus about 30 mV at every corner, where a narrower sense device of the same
-* length would add about 90 mV at the hot, 3.6 V end.
-XMcompare mirror vdd_ref VSS VSS sg13_hv_nmos w=0.9u l=2.5u ng=2  ; reference current, a third of the detector's 6 uA at the slow corners
+* only DC state is high and the hold needs nothing from the core domain. XMsense differs from
+* XMcompare in finger width and length, not by a count of equal units. A plain current ratio
+* costs about three times more VDD in strong inversion (hot, 3.6 V) than in weak inversion (cold,
+* 3.0 V), which would push the release up before it lifted the hold.
+XMcompare mirror vdd_ref VSS VSS sg13_hv_nmos w=0.9u l=2.5u ng=2  ; reference current, a third of the detector's 6 uA at the slow corners; 0.45 um fingers carry the most of it when cold
 XMmirror1 mirror mirror VDDH VDDH sg13_hv_pmos w=1u l=3u ng=1     ; one unit of the mirror
 XMmirror2 vdd_low mirror VDDH VDDH sg13_hv_pmos w=2u l=3u ng=2    ; two units, so vdd_low charges at twice the reference current in a brown-out
-XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=1.8u l=2.8u ng=2        ; two 0.9 um fingers, so one drain strip on vdd_low
+XMsense vdd_low VDD VSS VSS sg13_hv_nmos w=1.8u l=2.8u ng=2        ; two 0.9 um fingers, one drain strip on vdd_low; VDD passes vdd_ref by 46 mV to 97 mV before it pulls vdd_low down
 
 * HOLD
 * The MOS capacitors pull each hold node toward its VDD-low level while VDDH ramps and the

@@ -13,8 +13,8 @@ from drv_hv import METAL1_LABEL, METAL3_LABEL, RAIL, THICK_OXIDE, TIE, Drawing, 
 LOW_N = ("xminvn", "nmos", 1, 0.13, 1, "A", "a_n", "mos")
 LOW_P = ("xminvp", "pmos", 2, 0.13, 1, "A", "a_n", "mos")
 # One column per NMOS and PMOS pair, left to right, both left-aligned and sharing the column's drain drop.
-# The detector's columns run in signal order from the VDD-good pair to the hold inverter, so vdd_low,
-# whose every femtofarad slows the brown-out hold, spans only the three columns at its ends.
+# The VDD-good pair, XMlowcap and the first hold inverter stand in that order at the end of the rows, so
+# vdd_low, whose every femtofarad slows the brown-out hold, spans only three neighbouring columns.
 COLUMNS = [
     (("xmn1", "nmosHV", 8, 0.45, 4, "A", "y_n", "mos"),              # the matched pull-downs side by side,
      ("xmp1", "pmosHV", 1, 0.45, 1, "y_latch", "y_n", "mos")),       # under the latch pair
@@ -30,8 +30,8 @@ COLUMNS = [
      ("xmholdp", "pmosHV", 1.2, 0.45, 1, "vdd_good", "hold", "mos")),
     (("xmgoodcap", "nmosHV", 1, 0.45, 1, "vdd_good", None, "cap"),
      ("xmholdcap", "pmosHV", 1, 0.45, 1, "hold", None, "cap")),
-    (("xmcompare", "nmosHV", 0.9, 2.5, 2, "vdd_ref", "mirror", "mos"),   # the VDD-good pair in 0.45 um fingers,
-     ("xmmirror1", "pmosHV", 1, 3, 1, "mirror", "mirror", "diode")),     # side by side under the mirror's units
+    (("xmcompare", "nmosHV", 0.9, 2.5, 2, "vdd_ref", "mirror", "mos"),   # the VDD-good pair side by side,
+     ("xmmirror1", "pmosHV", 1, 3, 1, "mirror", "mirror", "diode")),     # under the mirror's units
     (("xmsense", "nmosHV", 1.8, 2.8, 2, "VDD", "vdd_low", "mos"),
      ("xmmirror2", "pmosHV", 2, 3, 2, "mirror", "vdd_low", "mos")),
     (None,
