@@ -27,3 +27,5 @@ Twice the width gives twice the current but also twice the gate capacitance of X
 - XMcompare and XMsense are 1 um long. XMsense is 3/4 of XMcompare's width, not 5/6, which raises the static threshold by about 15 mV and places the window between the two limits of the bench.
 
 With the fix (`signoff sim signoff/spordel.toml powerup powerup_negative -j 8` at 132b609, every block extracted), every power-up row gives 0 events. The lowest hold is 0.721 V (ss_hot, VDDH at 3.0 V, sample 9) and the highest release is 1.020 V (ff_hot, VDDH at 3.6 V), against 0.7 V and the 1.08 V of the lowest core supply. The static VDDH current with VDD valid rises from 2.4 uA to 4.6 uA at tt, and to 11.6 uA at ff_cold.
+
+The detector of this fix held the brown-out only 35 mV above 0.7 V at ss_cold with VDDH at 3.0 V, against 3 sigma of 67 mV of mismatch. It was resized and redrawn for that spread, and the sizes above are replaced (note on the spread of the VDD-good hold).
