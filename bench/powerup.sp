@@ -45,8 +45,8 @@ meas tran hold_vdd find v(vdd) when v(gate)=$&gate_half fall=1 from=2700n to=370
 
 * DRIVER SUPPLY CURRENT
 * Static VDDH current with VDD at 0 and with VDD valid and GATE high, mostly the hold detector. The VDD-off
-* current is taken at the end of the brown-out, because the detector is still settling 0.3 us after VDDH
-* reaches its value at the cold corners.
+* current is taken at the end of the brown-out, because at the cold corners the detector is still settling
+* in the 0.3 us after VDDH reaches its value.
 let iddh = -1e6*i(vddh)
 meas tran iddh_off_ua avg iddh from=3800n to=4000n
 meas tran iddh_on_ua avg iddh from=2500n to=2700n

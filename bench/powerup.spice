@@ -14,7 +14,7 @@
 * TIME STEP
 * The decks cap the step at 20 ns and tighten the truncation error to trtol=1 in place of a flat 0.5 ns
 * ceiling. Steps stay short wherever GATE, the hold or the core move and grow on the flat stretches, so
-* one full sequence costs about 6 s in place of 38 s (note on the power-up bench time).
+* one full sequence costs about 6 s in place of 38 s (note on the spread of the VDD-good hold).
 .option trtol=1
 
 * SUPPLY SEQUENCE
