@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, with only the specification and the plan in hand. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth by the benches of the second channel. Four came from the review of a proposed change to the input stage, which was rejected, and the last six from a reading of the drawn core and its signed figures.
+The plan was reviewed before any circuit was drawn, with only the specification and the plan in hand. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth by the benches of the second channel. Four came from the review of a proposed change to the input stage, which was rejected, six from a reading of the drawn core and its signed figures, seven from the readings of the drawn level shifter, the plan for the macro and a run outside the benches, and the last nine from the reviews of the change that repaired the recovery from full scale.
 
 The last column names what covers each fault: a bench of a sign-off configuration (which runs whether its row is met or not, with unmet rows in the pending list), a make target outside CI, a pytest case, or nothing yet.
 
@@ -30,7 +30,7 @@ First review
    * - DR3
      - ss_cold, 1.08 V. Two follower gate-source voltages and two saturation voltages do not fit, and the battery collapses to class B.
      - high
-     - Followers in deep weak inversion, PMOS bodies on IN, headroom margins printed. The design still falls short: at ss_cold and ss_hot the loop opens inside full scale, which stands in the pending list. Three attempts are recorded in the note on the input loop (the Iq sweep, wider units, NMOS bodies on IN), and none closes ss_cold.
+     - Followers in deep weak inversion, PMOS bodies on IN, headroom margins printed. The design still falls short: at ss_cold and ss_hot the loop opens inside full scale, which stands in the pending list. Three attempts each have a record of their own (the records of the Iq, wide-units and body-on-IN attempts), and none closes ss_cold.
      - loop (gn_margin_mv, gp_margin_mv) and delay20 at ss_cold; function, duty20 and duty200 at ss_cold and ss_hot for the recovery from the clamp; ``make loop-attempts``
    * - DR4
      - ss_cold, 200 uA range. Source-side range switches at mid-rail do not conduct at 1.08 V, and switches wide enough load IN with about 900 fF.
@@ -134,7 +134,7 @@ The first cut left the follower loop open within full scale at ss_cold and ss_ho
      - Drawn core, 20 uA range. An isolated p-well under the ten NMOS units adds about 75 fF on IN at ss_cold, and the kit's extraction carries no well capacitance, so no extracted bench would show it.
      - medium
      - Any isolated-well variant carries the well as an estimated load on IN.
-     - third attempt at the slow-corner loop (input loop note), run by ``make loop-attempts`` on a copy
+     - the record of the body-on-IN attempt, run by ``make loop-attempts`` on a copy
    * - DR15
      - VDD up with VDDH low, -FS on the 200 uA range. With GN fed from VDDH no NMOS follower conducts, IN is pulled 0.4 V to 0.5 V below VSS through junctions, and thin-oxide gates on IN see 1.7 V to 1.8 V.
      - medium
@@ -158,7 +158,7 @@ A third reading covered the drawn core, the benches and the signed figures, by r
      - Fix
      - Covered by
    * - DR16
-     - delay20 at ss_cold. The PMOS followers' n-well sits on IN and the replicas' on X, and the kit's Magic extraction has no well capacitance, so roughly 20 fF to 30 fF on IN (hand estimate, against 69.5 fF extracted) and half that on X were in no bench.
+     - delay20 at ss_cold. The PMOS followers' n-well sits on IN and the replicas' on X, and the kit's Magic extraction has no well capacitance, so roughly 20 fF to 30 fF on IN (hand estimate, against 69.5 fF of devices on IN measured on the schematic) and half that on X were in no bench.
      - medium
      - ``layout/cc_core.py --wells`` writes each drawn well on a signal net as a capacitor from its area and perimeter with the kit's n-well junction figures (31 fF on IN at 0.6 V). The benches hang them on IN and X, and on the three nodes of the level shifter's reference ladder, each in a well of its own (note on the well loads). The 20 uA delay at ss_cold moved past the 8 ns stretch row, which is printed as missed.
      - every row of ``signoff run signoff/spordel.toml`` and ``signoff/spordel_dual.toml``, whose fixture carries the wells
@@ -187,3 +187,108 @@ A third reading covered the drawn core, the benches and the signed figures, by r
      - medium
      - Not built. Benches for a ground path, supply ripple, a fixed reference and device stress are still to come, and the driver gets a ground pin of its own if they show the need.
      - covered by no bench yet; listed in ``signoff/pending``
+
+Review of the hold, the records and the recovery
+------------------------------------------------
+
+A fourth reading covered the drawn level shifter and driver, a fifth the plan for the macro and for the regulator's conditions, and a run outside the project's benches found the sixth case. The rows below are those that this work covers. DR22, DR25, DR26 and DR30 belong to the macro and the regulator's conditions, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - A drawing fault in ls_hv. Its own hold row ran ss_cold only at VDDH 3.6 V, with no limit on the hold voltage that its bench prints, while the drawn vdd_low load that moved the hold below 0.7 V showed only at ss_cold with VDDH 3.0 V, in the chain's rows.
+     - medium
+     - The block's hold-event row runs at VDDH 3.0 V and 3.6 V, and ls_hold_vdd holds the block's hold voltage to at least 0.7 V.
+     - ls_hold_events and ls_hold_vdd in ``signoff run signoff/ls_hv.toml``
+   * - DR24
+     - Brown-out at ss_cold, VDD 1.08 V, VDDH 3.0 V. The hold was 0.735 V nominal with 22.4 mV of sigma over 30 samples, so mean less 3 sigma was 0.668 V, and the release at VDDH 3.6 V had never been sampled.
+     - high
+     - The VDD-good detector was resized and redrawn: a compare device of two 0.45 um by 2.5 um fingers against a sense device of two 0.9 um by 2.8 um fingers, a one-to-two mirror of 3 um long units, longer ladder diodes (note on the spread of the hold). The hold sigma fell to 8.7 mV and the release is now highest at ff_cold. ls_hv grew from 61.7 um to 89.0 um wide, with its edges at the same heights.
+     - powerup_hold_spread and powerup_release_spread, and the event rows powerup_hold_mismatch and powerup_negative_hold_mismatch now at ss_cold as well, in ``signoff/spordel.toml``
+   * - DR27
+     - Hold mismatch judged as events: a part that holds below 0.7 V 1 % to 2 % of the time shows a failing sample among 30 fixed seeds only about one time in three.
+     - high
+     - Rows on the spread itself, mean less or plus 3 sigma over 30 samples: the hold at least 0.7 V at ss_cold with VDDH 3.0 V, the release at most 1.08 V at ff_cold with VDDH 3.6 V, both on a short deck that plays only the ramp and the brown-out.
+     - powerup_hold_spread and powerup_release_spread in ``signoff/spordel.toml``
+   * - DR28
+     - CI after the new rows: mismatch samples multiply at every corner of a row, and three corners of 30 samples on the full power-up decks would add about 4200 CPU-s.
+     - high
+     - The spread rows on the short deck, the power-up decks' 0.5 ns step ceiling replaced by a 20 ns ceiling with trtol=1 (events and hold figures unchanged within a millivolt), and each row's CPU time in the note on the spread of the hold: all power-up rows now take 759 CPU-s against 2694 CPU-s for the two full decks before.
+     - the CI time in the README
+   * - DR29
+     - loop_peaking as out of reach. The sign-off reads each out_of_reach entry as the path of one attempt's record and needs three different files, while the attempts sat inside the notes on the input loop and on the follower quiescent current. The loop bench prints no figure at the slow corners, and a row stands as out of reach only where it has figures, so the peaking of the closed span alone must never stand in as the row's figure.
+     - medium
+     - Each attempt has a record of its own (the records of the Iq, wide-units and body-on-IN attempts) with its change, its runs and their commits, its figures and its outcome, and the lock names the three. The commit that the attempt copies were made from was never recorded; the records say so and bound it. The row stays in the pending list with no figure at the slow corners.
+     - out_of_reach of loop_peaking in ``signoff run signoff/spordel.toml``; ``make iq-sweep`` and ``make loop-attempts`` outside CI
+   * - DR31
+     - 200 uA range at tt and ff_hot, and both ranges at fs_hot: after 300 ns at -FS, a 1 ns step to -0.04 FS. The PMOS followers' gate follows only half of the fall of X (its replicas turn off, and 1 uA and 50 fF pull it down against about 50 fF of gates), IN stays high, X undershoots through the inv1 trip and GATE goes high for 2 ns to 7 ns. The step from +FS is the mirror image. The function bench's own step came 100 ns after EN rose and showed none of it.
+     - high
+     - XCN and XCP raised to 600 fF, so the follower gates follow nine tenths of a step of X, and a gate clamp that holds X within one battery voltage of a gate that stops following it, so a battery half that collapses at a rail is not rebuilt at 1 uA through 600 fF (note on the recovery from full scale). Under mismatch a third of the parts at ff_hot on the 200 uA range still pulse, because the range's offset spread leaves them within about 4 uA of their trip; that row and the 0.02 FS step stand in the pending list.
+     - recovery and recovery_mismatch in ``signoff/spordel.toml`` (the latter pending); ``make skew`` at sf_cold and fs_hot, with 0.02 FS steps as well
+
+Review of the recovery change
+-----------------------------
+
+Three versions of the change to cc_input were each read by a reviewer who had only the specification, the plan and the change, and worked by hand calculation. The first (300 fF with a three times larger battery) and the second (600 fF alone) were not kept. The severities are the reviewers', and the figures in the failing cases are their hand estimates unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC1
+     - Only one final value is stepped to. At 0.02 FS the 200 uA range at ff_hot settles about 31 mV from the inv1 trip instead of 54 mV, and the undershoot is no smaller.
+     - high
+     - Held: the 200 uA range still pulses at 0.02 FS at ff_hot and fs_hot. Listed in the pending list.
+     - ``make skew`` (0.02 FS and 0.04 FS at sf_cold and fs_hot); ``signoff sim records/skew.toml recovery --at final=0.02`` for the locked corners
+   * - RC2
+     - The recovery row runs on nominal devices only, while A already came within 0.08 VDD of mid-rail at ff_hot.
+     - high
+     - Held: 11 of 30 samples pulse at ff_hot on the 200 uA range with the final change. The row judges the closest approach of A by mean less 3 sigma and is pending with three attempts.
+     - recovery_mismatch in ``signoff/spordel.toml``
+   * - RC3
+     - 600 fF alone: a battery half that collapses while its source sits at a rail (full scale at ss_cold, the -1.8 FS part of the 10 % duty ramp) is rebuilt at 1 uA through 600 fF, 1.5 mV/ns instead of 10 mV/ns, and acts as an offset meanwhile.
+     - high
+     - Confirmed by the run (function at ss_cold 4 wrong periods, duty200 2.10 pts). The gate clamp holds X near the collapsed gate instead, and the rows came back to 0 wrong periods, 1.38 pts and 2.74 pts.
+     - function, duty20 and duty200 at ss_cold
+   * - RC4
+     - EN rising with XCN charged to about -VDD while EN was low: GN is rebuilt at 1 uA through 600 fF, and GN is pushed below VSS at ff_cold, putting about 1.9 V across XPB.
+     - medium
+     - The function bench raises EN at -FS/20 and -FS in both ranges at every corner and counts no wrong period. The voltage across the sg13_lv devices at that moment is in no bench yet and stands with DR21 in the pending list.
+     - function; stress bench not built
+   * - RC5
+     - The gate clamp is a feedback loop through the sense copy, the mirror and X, and its stability was not shown.
+     - high
+     - A 2 fC kick on X with the clamp engaged at +-1.8 FS leaves X still to 0.03 mV 30 ns later at every corner in both ranges.
+     - clamp_settle in ``signoff/spordel.toml``
+   * - RC6
+     - The sense copies have little drain headroom at ss_cold, so the clamp could conduct at rest and shift the offset.
+     - high
+     - Not held: at zero input DN sits 123 mV to 132 mV above X and DP 192 mV to 203 mV below it at ss_cold, and BN stays within 60 mV of VDD and BP within 20 mV of VSS at every corner (clamp bench at level 0, 4cca0dd). With the clamp forced off the offset spread is the same.
+     - none in CI; the run is named in the note on the recovery from full scale
+   * - RC7
+     - Main loop damping: 2.46 dB of peaking at tt, 20 uA range, -20 uA, is a damping of 0.41, and GN sits 10 mV from VDD there, so the point is really open.
+     - medium
+     - With the clamp the loop bench finds that point open, and the row has no figure at tt; where the loop holds full scale (ff_cold, ff_hot) the peaking is 1.42 dB at most, a damping above 0.45.
+     - loop in ``signoff/spordel.toml`` (pending)
+   * - RC8
+     - The in_rest limit was quoted as 50 mV while the plan states 8 mV for IN's rest.
+     - low
+     - The row's limit is the 50 mV budget of the plan (10 nA per mV through the source); 8 mV is the plan's statement of the measured rest, which is 7.5 mV at ff_hot.
+     - in_rest in ``signoff/spordel.toml``
+   * - RC9
+     - The sense copies and clamp devices placed at the ends of the matched arrays, where the dummies belong.
+     - low
+     - They sit outside the dummies, which stay at both ends of each array.
+     - lvs of ``signoff run signoff/cc_core.toml``
