@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, with only the specification and the plan in hand. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth by the benches of the second channel. Four came from the review of a proposed change to the input stage, which was rejected, six from a reading of the drawn core and its signed figures, seven from the readings of the drawn level shifter, the plan for the macro and a run outside the benches, and the last nine from the reviews of the change that repaired the recovery from full scale.
+The plan was reviewed before any circuit was drawn, with only the specification and the plan in hand. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth by the benches of the second channel. Four came from the review of a proposed change to the input stage, which was rejected, six from a reading of the drawn core and its signed figures, six from the readings of the drawn level shifter, the plan for the macro and a run outside the benches, and the last nine from the reviews of the change that repaired the recovery from full scale.
 
 The last column names what covers each fault: a bench of a sign-off configuration (which runs whether its row is met or not, with unmet rows in the pending list), a make target outside CI, a pytest case, or nothing yet.
 
