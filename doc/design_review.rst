@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, with only the specification and the plan in hand. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth by the benches of the second channel. Four came from the review of a proposed change to the input stage, which was rejected, six from a reading of the drawn core and its signed figures, six from the readings of the drawn level shifter, the plan for the macro and a run outside the benches, and the last nine from the reviews of the change that repaired the recovery from full scale.
+The plan was reviewed before any circuit was drawn, with only the specification and the plan in hand. Each fault below comes with the case that breaks it. The first eleven were fixed in the plan before design work began. Four more came from a second reading of the plan. The first three of them were checked by simulating the circuit as built, and the fourth by the benches of the second channel. Four came from the review of a proposed change to the input stage, which was rejected, six from a reading of the drawn core and its signed figures, six from the readings of the drawn level shifter, the plan for the macro and a run outside the benches, and the last nine from the reviews of the changes tried for the recovery from full scale, none of which was kept.
 
 The last column names what covers each fault: a bench of a sign-off configuration (which runs whether its row is met or not, with unmet rows in the pending list), a make target outside CI, a pytest case, or nothing yet.
 
@@ -228,15 +228,15 @@ A fourth reading covered the drawn level shifter and driver, a fifth the plan fo
      - Each attempt has a record of its own (the records of the Iq, wide-units and body-on-IN attempts) with its change, its runs and their commits, its figures and its outcome, and the lock names the three. The commit that the attempt copies were made from was never recorded; the records say so and bound it. The row stays in the pending list with no figure at the slow corners.
      - out_of_reach of loop_peaking in ``signoff run signoff/spordel.toml``; ``make iq-sweep`` and ``make loop-attempts`` outside CI
    * - DR31
-     - 200 uA range at tt and ff_hot, and both ranges at fs_hot: after 300 ns at -FS, a 1 ns step to -0.04 FS. The PMOS followers' gate follows only half of the fall of X (its replicas turn off, and 1 uA and 50 fF pull it down against about 50 fF of gates), IN stays high, X undershoots through the inv1 trip and GATE goes high for 2 ns to 7 ns. The step from +FS is the mirror image. The function bench's own step came 100 ns after EN rose and showed none of it.
+     - 200 uA range at tt, ff_cold and ff_hot, and both ranges at fs_hot: after 300 ns at -FS, a 1 ns step to -0.04 FS. The PMOS followers' gate follows only half of the fall of X (its replicas turn off, and 1 uA and 50 fF pull it down against about 50 fF of gates), IN stays high, X undershoots through the inv1 trip and GATE goes high for 2 ns to 7 ns. The step from +FS is the mirror image. The function bench's own step came 100 ns after EN rose and showed none of it.
      - high
-     - XCN and XCP raised to 600 fF, so the follower gates follow nine tenths of a step of X, and a gate clamp that holds X within one battery voltage of a gate that stops following it, so a battery half that collapses at a rail is not rebuilt at 1 uA through 600 fF (note on the recovery from full scale). Under mismatch a third of the parts at ff_hot on the 200 uA range still pulse, because the range's offset spread leaves them within about 4 uA of their trip; that row and the 0.02 FS step stand in the pending list.
-     - recovery and recovery_mismatch in ``signoff/spordel.toml`` (the latter pending); ``make skew`` at sf_cold and fs_hot, with 0.02 FS steps as well
+     - Not fixed. Larger bypass capacitors from X to GN and GP clear the nominal part at seven corners, but slow the rebuild of a battery half that collapsed at a rail, and with a gate clamp to cover that the drawn core still failed function and duty_200u at ss_cold; no version was kept (note on the recovery from full scale). The rows stand in the pending list.
+     - recovery and recovery_mismatch in ``signoff/spordel.toml`` (both pending); ``make skew`` at sf_cold and fs_hot, with 0.02 FS steps as well
 
 Review of the recovery change
 -----------------------------
 
-Three versions of the change to cc_input were each read by a reviewer who had only the specification, the plan and the change, and worked by hand calculation. The first (300 fF with a three times larger battery) and the second (600 fF alone) were not kept. The severities are the reviewers', and the figures in the failing cases are their hand estimates unless a run is named.
+Three versions of a change to cc_input were each read by a reviewer who had only the specification, the plan and the change, and worked by hand calculation: 300 fF bypass capacitors with a three times larger battery, 600 fF alone, and 600 fF with a gate clamp. None was kept, for the reasons in DR31. The severities are the reviewers', and the figures in the failing cases are their hand estimates unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -245,50 +245,50 @@ Three versions of the change to cc_input were each read by a reviewer who had on
    * - Id
      - Failing case
      - Severity
-     - Fix
+     - Outcome
      - Covered by
    * - RC1
      - Only one final value is stepped to. At 0.02 FS the 200 uA range at ff_hot settles about 31 mV from the inv1 trip instead of 54 mV, and the undershoot is no smaller.
      - high
-     - Held: the 200 uA range still pulses at 0.02 FS at ff_hot and fs_hot. Listed in the pending list.
-     - ``make skew`` (0.02 FS and 0.04 FS at sf_cold and fs_hot); ``signoff sim records/skew.toml recovery --at final=0.02`` for the locked corners
+     - Held: with 600 fF and the clamp the 200 uA range still pulsed at 0.02 FS at ff_hot and fs_hot while every 0.04 FS case was clean.
+     - ``make skew`` (0.02 FS and 0.04 FS at sf_cold and fs_hot); the pending row recovery_mismatch
    * - RC2
      - The recovery row runs on nominal devices only, while A already came within 0.08 VDD of mid-rail at ff_hot.
      - high
-     - Held: 11 of 30 samples pulse at ff_hot on the 200 uA range with the final change. The row judges the closest approach of A by mean less 3 sigma and is pending with three attempts.
-     - recovery_mismatch in ``signoff/spordel.toml``
+     - Held: 11 of 30 samples pulsed at ff_hot on the 200 uA range with 600 fF and the clamp. A row now judges the closest approach of A by mean less 3 sigma.
+     - recovery_mismatch in ``signoff/spordel.toml`` (pending)
    * - RC3
-     - 600 fF alone: a battery half that collapses while its source sits at a rail (full scale at ss_cold, the -1.8 FS part of the 10 % duty ramp) is rebuilt at 1 uA through 600 fF, 1.5 mV/ns instead of 10 mV/ns, and acts as an offset meanwhile.
+     - 600 fF alone: a battery half that collapses while its source sits at a rail is rebuilt at 1 uA through 600 fF, 1.5 mV/ns instead of 10 mV/ns, and acts as an offset meanwhile.
      - high
-     - Confirmed by the run (function at ss_cold 4 wrong periods, duty200 2.10 pts). The gate clamp holds X near the collapsed gate instead, and the rows came back to 0 wrong periods, 1.38 pts and 2.74 pts.
+     - Held: function at ss_cold 4 wrong periods and duty200 2.10 pts in the run. It is the reason that no version was kept.
      - function, duty20 and duty200 at ss_cold
    * - RC4
-     - EN rising with XCN charged to about -VDD while EN was low: GN is rebuilt at 1 uA through 600 fF, and GN is pushed below VSS at ff_cold, putting about 1.9 V across XPB.
+     - EN rising with XCN charged to about -VDD while EN was low: GN is rebuilt at 1 uA through 600 fF and pushed below VSS at ff_cold, putting about 1.9 V across XPB.
      - medium
-     - The function bench raises EN at -FS/20 and -FS in both ranges at every corner and counts no wrong period. The voltage across the sg13_lv devices at that moment is in no bench yet and stands with DR21 in the pending list.
-     - function; stress bench not built
+     - Not reached, since the change was not kept; the function bench raises EN at -FS/20 and -FS in both ranges at every corner.
+     - function
    * - RC5
-     - The gate clamp is a feedback loop through the sense copy, the mirror and X, and its stability was not shown.
+     - The gate clamp is a feedback loop, and its stability was not shown.
      - high
-     - A 2 fC kick on X with the clamp engaged at +-1.8 FS leaves X still to 0.03 mV 30 ns later at every corner in both ranges.
-     - clamp_settle in ``signoff/spordel.toml``
+     - A 2 fC kick on X with the clamp engaged at +-1.8 FS left X still to 0.03 mV 30 ns later at every corner in both ranges (clamp bench at b34e02e); the clamp was not kept.
+     - none now
    * - RC6
-     - The sense copies have little drain headroom at ss_cold, so the clamp could conduct at rest and shift the offset.
+     - The clamp's sense copies have little drain headroom at ss_cold, so the clamp could conduct at rest and shift the offset.
      - high
-     - Not held: at zero input DN sits 123 mV to 132 mV above X and DP 192 mV to 203 mV below it at ss_cold, and BN stays within 60 mV of VDD and BP within 20 mV of VSS at every corner (clamp bench at level 0, 4cca0dd). With the clamp forced off the offset spread is the same.
-     - none in CI; the run is named in the note on the recovery from full scale
+     - Not held: at zero input the sense drains sat 123 mV and 192 mV from X at ss_cold, the clamp stayed off at rest at every corner, and the offset spread was the same with the clamp forced off.
+     - none now
    * - RC7
-     - Main loop damping: 2.46 dB of peaking at tt, 20 uA range, -20 uA, is a damping of 0.41, and GN sits 10 mV from VDD there, so the point is really open.
+     - Main loop damping: 2.46 dB of peaking at tt, 20 uA range, -20 uA, with GN 10 mV from VDD, so the point is really open.
      - medium
-     - With the clamp the loop bench finds that point open, and the row has no figure at tt; where the loop holds full scale (ff_cold, ff_hot) the peaking is 1.42 dB at most, a damping above 0.45.
-     - loop in ``signoff/spordel.toml`` (pending)
+     - With the change not kept the loop is as before (loop_peaking pending).
+     - loop in ``signoff/spordel.toml``
    * - RC8
      - The in_rest limit was quoted as 50 mV while the plan states 8 mV for IN's rest.
      - low
-     - The row's limit is the 50 mV budget of the plan (10 nA per mV through the source); 8 mV is the plan's statement of the measured rest, which is 7.5 mV at ff_hot.
+     - The row's limit is the 50 mV budget of the plan (10 nA per mV through the source); 8 mV is the plan's statement of the measured rest.
      - in_rest in ``signoff/spordel.toml``
    * - RC9
-     - The sense copies and clamp devices placed at the ends of the matched arrays, where the dummies belong.
+     - The clamp's sense copies placed at the ends of the matched arrays, where the dummies belong.
      - low
-     - They sit outside the dummies, which stay at both ends of each array.
-     - lvs of ``signoff run signoff/cc_core.toml``
+     - They were placed outside the dummies; the change was not kept.
+     - none now

@@ -55,20 +55,12 @@ SIZES = {
     "steer_n": ("nmos", 0.3, 0.13, 1),        # XNS1, XNS2, XNR2
     "brange_p": ("pmos", 0.6, 0.13, 1),       # XPRB
     "brange_n": ("nmos", 0.3, 0.13, 1),       # XNRB
-    "clamp_n": ("nmos", 1.0, 0.13, 2),        # XNCL, the footprint of a follower unit
-    "clamp_p": ("pmos", 1.0, 0.13, 2),        # XPCL, likewise
-    "sense_pd": ("pmos", 1.0, 1.0, 1),        # XPSD
-    "sense_pm": ("pmos", 2.0, 1.0, 2),        # XPSM
-    "sense_pi": ("pmos", 0.5, 1.0, 1),        # XPSI
-    "sense_nd": ("nmos", 0.5, 1.0, 1),        # XNSD
-    "sense_nm": ("nmos", 1.0, 1.0, 2),        # XNSM
-    "sense_ni": ("nmos", 0.3, 2.0, 1),        # XNSI
 }
 
 # MIM capacitors: top plate net, bottom plate net, w, l (um)
 CAPACITORS = {
-    "xinput_xcn": ("X", "GN", 20.0, 20.0),
-    "xinput_xcp": ("X", "GP", 20.0, 20.0),
+    "xinput_xcn": ("X", "GN", 5.7, 5.7),
+    "xinput_xcp": ("X", "GP", 5.7, 5.7),
     "xinput_xcm": ("X", "IN", 3.6, 3.6),
 }
 
@@ -77,7 +69,6 @@ CAPACITORS = {
 # source side and join the rail when they carry the rail net. Rows are listed bottom to top,
 # and a flipped row faces its gates down into the channel below it.
 FOLLOWER_N = [
-    ("xinput_xncl", "clamp_n", "VDD", "BP", "X"),
     ("dummy_n_left", "follower_n", "VSS", "VSS", "VSS"),
     ("xpp_xfn1", "follower_n", "IN", "GNU", "VDD"),
     ("xpp_xfn2", "follower_n", "IN", "GNU", "VDD"),
@@ -94,7 +85,6 @@ FOLLOWER_N = [
     ("xpp_xfn8", "follower_n", "IN", "GNU", "VDD"),
     ("xpp_xfn9", "follower_n", "IN", "GNU", "VDD"),
     ("dummy_n_right", "follower_n", "VSS", "VSS", "VSS"),
-    ("xinput_xrns", "replica_n", "DN", "GN", "X"),
 ]
 
 # VSS takes the inner strips of the PMOS followers. Drain and body are both on IN, so the
@@ -115,14 +105,12 @@ FOLLOWER_P = [
 ]
 
 REPLICA_P = [
-    ("xinput_xpcl", "clamp_p", "VSS", "BN", "X"),
     ("dummy_x_left", "replica_p", "X", "X", "X"),
     ("xinput_xrp1", "replica_p", "GP", "GP", "X"),
     ("xinput_xrp2", "replica_p", "GP", "GP", "X"),
     ("xinput_xrp3", "replica_p", "GP", "GP", "X"),
     ("xinput_xrp4", "replica_p", "GP", "GP", "X"),
     ("dummy_x_right", "replica_p", "X", "X", "X"),
-    ("xinput_xrps", "replica_p", "DP", "GP", "X"),
 ]
 
 BIAS_N = [
@@ -140,10 +128,6 @@ BIAS_N = [
     ("xpp_xnro", "range_no", "RON", "RB", "VSS"),
     ("xpp_xnon", "range_no", "GNU", "RB", "VSS"),
     ("xpp_xnsp", "range_nsp", "GPU", "RON", "GP"),
-    ("xinput_xnsi", "sense_ni", "BN", "VBN", "VSS"),
-    ("xinput_xnsd", "sense_nd", "DP", "DP", "VSS"),
-    ("xinput_xnsm", "sense_nm", "BP", "DP", "VSS"),
-    ("xinput_xnce", "park_n", "BP", "ENB", "VSS"),
 ]
 
 BIAS_P = [
@@ -158,10 +142,6 @@ BIAS_P = [
     ("xpp_xpro", "range_p", "RON", "RB", "VDD"),
     ("xpp_xpop", "range_pop", "GPU", "RON", "VDD"),
     ("xpp_xpsn", "range_psn", "GNU", "RB", "GN"),
-    ("xinput_xpsd", "sense_pd", "DN", "DN", "VDD"),
-    ("xinput_xpsm", "sense_pm", "BN", "DN", "VDD"),
-    ("xinput_xpce", "park_p", "BN", "EN", "VDD"),
-    ("xinput_xpsi", "sense_pi", "BP", "VBP", "VDD"),
 ]
 
 # The input inverter and inv1 sit side by side in both rows, in one orientation. The hysteresis switches sit at
@@ -215,22 +195,21 @@ ROWS = [
       ["AH"], ["RANGE"], ["RBB"], [], ["X"]], 0.0),
     ("core_p", "p", True, "VDD", CORE_P,
      [["IN"], ["HP3"], ["HP1"], ["HP2"], ["A"], ["VBP"], ["X1"], ["EN"], ["AB"], ["AH"], ["RANGE"], ["RBB"], []], 0.0),
-    ("follower_n", "n", False, "VSS", FOLLOWER_N, [["IN"], ["VSS"], ["VDD"], ["GNU"], ["GN"], ["DN"], ["BP"], [], ["X"]], 0.0),
+    ("follower_n", "n", False, "VSS", FOLLOWER_N, [["IN"], ["VSS"], ["VDD"], ["GNU"], ["GN"], [], ["X"]], 0.0),
     ("follower_p", "p", True, "IN", FOLLOWER_P, [["IN"], ["GPU"], ["VSS"], ["GP"], []], 0.0),
-    ("replica_p", "p", True, "X", REPLICA_P, [["GP"], ["X"], ["DP"], ["BN"], ["VSS"]], 0.3),
+    ("replica_p", "p", True, "X", REPLICA_P, [["GP"], ["X"]], 0.3),
     ("bias_n", "n", False, "VSS", BIAS_N,
      [["NRB"], ["IBIAS"], ["REF"], ["PC"], ["VBN"], ["PREF"], ["RB"], ["RON"], ["RANGE"], ["GPU"], ["GNU"], ["ENB"], ["GP"],
-      ["DP"], ["BP"], ["BN"], ["EN"]], 0.0),
+      ["EN"]], 0.0),
     ("bias_p", "p", True, "VDD", BIAS_P,
-     [["VBP"], ["PREF"], ["RB"], ["RON"], ["RANGE"], ["GPU"], ["GNU"], ["ENB"], ["GP"], ["DN"], ["BN"], ["BP"], [], ["GN"]], 0.0),
+     [["VBP"], ["PREF"], ["RB"], ["RON"], ["RANGE"], ["GPU"], ["GNU"], ["ENB"], ["GP"], [], ["GN"]], 0.0),
 ]
 
 # rows whose unit arrays share one vertical axis
 CENTERED = ("follower_n", "follower_p", "replica_p")
 
 # Metal3 trunks, left to right, right of the rows; None keeps a track free beside a sensitive net
-TRUNKS = ["IN", None, "X", None, "GN", None, "GP", "VSS", "VDD", "GNU", "GPU", "VBN", "VBP", "RANGE", "ENB", "EN", "DN", "BN",
-          "DP", "BP"]
+TRUNKS = ["IN", None, "X", None, "GN", None, "GP", "VSS", "VDD", "GNU", "GPU", "VBN", "VBP", "RANGE", "ENB", "EN"]
 
 # Metal3 links left of the rows, for nets that stay within one channel but use both of its halves
 LINKS = ["PREF", "RB", "RON", "X1", "AB", "AH", "RBB", "A"]

@@ -23,7 +23,6 @@ FOLLOWER_P = {0: ["XFP0"], 1: [f"XFP{unit}" for unit in range(10)]}
 REPLICA_N = [f"XRN{unit}" for unit in range(1, 5)]
 REPLICA_P = [f"XRP{unit}" for unit in range(1, 5)]
 BATTERY_DEVICES = [("cc_input", "XPB"), ("cc_bias", "XPREF"), ("cc_bias", "XNPREF"), ("cc_input", "XNB")]
-CLAMP_SENSE = [("cc_input", "XRNS"), ("cc_input", "XRPS")]
 HYSTERESIS = {0: [("XPH1", "XNH1", 1.0)],                          # pair, share of the hysteresis current
               1: [("XPH1", "XNH1", 0.2 / 1.4), ("XPH2", "XNH2", 1.2 / 1.4)]}
 
@@ -123,11 +122,6 @@ def offset_sigma(stage, quiescent, hysteresis_current):
     battery = [device for cell, name in BATTERY_DEVICES for device in _group(cell, [name])]
     battery_error = BATTERY / slope * sum(sigma_vt(*device) ** 2 for device in battery) ** 0.5
     terms["battery"] = abs(sensitivity(x_current=SHIFT_CURRENT)) * battery_error
-
-    # The gate clamp's sense copies carry a replica's current from VDD into X and from X to VSS.
-    sense_n, sense_p = (device for cell, name in CLAMP_SENSE for device in _group(cell, [name]))
-    sense_error = ((quiescent["iq_n"] * sigma_vt(*sense_n)) ** 2 + (quiescent["iq_p"] * sigma_vt(*sense_p)) ** 2) ** 0.5 / slope
-    terms["clamp sense"] = abs(sensitivity(x_current=SHIFT_CURRENT)) * sense_error
 
     spread = 0.0
     for p_name, n_name, share in HYSTERESIS[range200]:

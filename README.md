@@ -85,7 +85,7 @@ cc_core is drawn by `layout/cc_core.py` with gdstk, with the transistors and MIM
 
 `signoff run signoff/cc_core.toml` signs the drawn core off on its own: DRC with the kit's deck (its antenna rules are not run), LVS in netgen against the schematics of cc_core and its children, capacitance-only extraction, and one row of our own, the IN to A delay of the core with the level shifter's input inverter as its load after a +-1 uA step on the 20 uA range, at tt, ss_cold and ff_hot. Its limit is the 20 uA range's budget for the input stage and the two inverters, 10.0 ns plus 1.1 ns.
 
-ls_hv and drv_hv are drawn by `layout/ls_hv.py` and `layout/drv_hv.py` in the same manner, each with its own configuration (DRC, LVS and one row on the block alone). ls_hv (61.7 um by 17.1 um) puts each NMOS under its PMOS partner, with the matched pairs side by side, the VDD-side inverter in an island of its own outside the thick oxide and the four reference diodes in wells of their own. drv_hv (20.2 um by 13.6 um) has its output devices fingered with GATE on the inner strips and a tie ring around each. Y leaves ls_hv on the right and enters drv_hv on the left, where the two abut (note on the layout of the level shifter and the driver).
+ls_hv and drv_hv are drawn by `layout/ls_hv.py` and `layout/drv_hv.py` in the same manner, each with its own configuration (DRC, LVS and one row on the block alone). ls_hv (89.0 um by 17.1 um) puts each NMOS under its PMOS partner, with the matched pairs side by side, the VDD-side inverter in an island of its own outside the thick oxide and the four reference diodes in wells of their own. drv_hv (20.2 um by 13.6 um) has its output devices fingered with GATE on the inner strips and a tie ring around each. Y leaves ls_hv on the right and enters drv_hv on the left, where the two abut (note on the layout of the level shifter and the driver).
 
 In `signoff/spordel.toml` and `signoff/spordel_dual.toml` the three blocks are listed with their layouts, so every bench of both chains simulates extracted netlists. The kit's Magic extraction carries no well capacitance, so `make layout` also writes every drawn n-well on a signal net (the follower well on IN, the replica well on X and the three wells of the level shifter's reference ladder) as a capacitor with the kit's junction figures, and the bench fixtures hang them on those nets. The only estimated load left is the 20 fF route from GATE to the switch, which lies outside the IP.
 
@@ -136,8 +136,9 @@ Other targets:
 | `make crossings` | The core, pair and chain benches at the crossings outside CI (note on the crossings). |
 | `make plots` | The step, function and offset plots at tt. |
 | `make tables` | The gm/ID and delay tables under `build/tables`. |
-| `make iq-sweep` | The follower quiescent-current sweep (note on the follower quiescent current). |
-| `make loop-attempts` | The recorded attempts at the slow-corner loop, on copies of the project (note on the input loop). |
+| `make iq-sweep` | The follower quiescent-current sweep (record of the Iq attempt). |
+| `make loop-attempts` | The wide-units and body-on-IN attempts at the slow-corner loop, on copies of the project (their records). |
+| `make skew` | The function and recovery benches at sf_cold and fs_hot, with steps to 0.02 FS and 0.04 FS, written to the skewed-corners record (failures too). |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. In the sign-off runs of 132b609 the chain's benches took 1429 s with five ngspice processes and its two planted faults 159 s, the two-channel chain 880 s with three, and each drawn cell under a minute, while the two chains shared the machine's 8 cores.
 

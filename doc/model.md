@@ -35,7 +35,6 @@ The spread is a sum of threshold errors, each times the model's sensitivity to i
 | Input inverter trip | XNI, XPI | shift of H along IN |
 | NMOS and PMOS follower against its replica | XFN0 or XFN0 to XFN9, XRN1 to XRN4, and their PMOS twins | shift of F along G, shared by the two followers' currents |
 | Battery imbalance | XPB, XPREF, XNPREF, XNB | current into X |
-| Gate clamp sense copies | XRNS, XRPS, each at its follower's quiescent current | current into X |
 | Hysteresis sources | XPH1, XNH1 (and XPH2, XNH2) | half their current error |
 
 Each threshold spread is the kit's Pelgrom coefficient over the root of the gate area, as the kit's mismatch library draws it. An inverter's trip error is taken as the mean of its two devices' errors, which holds for equal currents and equal gm/ID. A weak-inversion source moves its current by I dV/s, with s the slope of the followers' exponential branches. Mobility mismatch is left out, and so are the reference mirror (common to every source) and inv2.

@@ -17,6 +17,6 @@ The decks now give 0.2 ns as the maximum internal step. ngspice's step control s
 
 The runs: `signoff sim signoff/spordel.toml delay20 delay200 --corner tt,ss_cold --samples 0 --schematic`, `signoff sim signoff/spordel.toml offset20 --samples 3` (the first three of the row's fixed seeds) and `signoff sim signoff/spordel.toml duty20 duty200 --corner ff_hot --schematic`, each on the project and on a copy with the new decks. A delay run now takes about 7 s on the schematic, an offset run with the core extracted about 21 s against about 70 s, and a duty run 11 s to 19 s against 34 s to 78 s (all with other runs sharing the machine).
 
-The function and power-up decks already held their step to 0.5 ns, and the core delay deck of the core's own configuration takes the same step as the delay decks.
+The function deck already held its step to 0.5 ns, the power-up decks then did too (they now take a 20 ns ceiling, note on the spread of the hold), and the core delay deck of the core's own configuration takes the same step as the delay decks.
 
 Each figure of this note was run on the project as it stood when the figure was committed: 33109c9, and e601d92 for the later figures.

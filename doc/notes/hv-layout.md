@@ -6,7 +6,7 @@ ls_hv and drv_hv are drawn by `layout/ls_hv.py` and `layout/drv_hv.py` with the 
 
 ## Level shifter
 
-ls_hv is 61.7 um by 17.1 um.
+ls_hv is 89.0 um by 17.1 um. It was 61.7 um wide until the VDD-good detector was resized for the spread of its hold (note on the spread of the hold); the rails, A and Y kept their heights.
 
 - The NMOS and PMOS of each pair share a column and its drain drop: the matched pull-downs XMn1 and XMn2 sit side by side under the latch pair XMp1 and XMp2, and the VDD-good pair XMsense and XMcompare under the mirror pair XMmirror2 and XMmirror1. All are in one orientation.
 - Each net has one Metal3 lane in the channel, and Metal2 drops come to it from gate pickups and drain straps. Where two gate pickups of a column fall within one drop of each other, the NMOS gate's lane lies below the PMOS gate's. vdd_low has a lane whose neighbours end before it begins. The script stops if two drops of different nets would touch.
@@ -27,7 +27,7 @@ drv_hv is 20.2 um by 13.6 um, three inverter columns with Y entering on Metal3 a
 
 ## Figures
 
-From `signoff run signoff/ls_hv.toml` and `signoff run signoff/drv_hv.toml` at 132b609, each cell extracted alone:
+From `signoff run signoff/ls_hv.toml` and `signoff run signoff/drv_hv.toml` at 132b609, each cell extracted alone. The ls_hv row is the cell as drawn then; the redrawn cell's rows are in the note on the spread of the hold.
 
 | Cell | Area | DRC | LVS | Own rows |
 |---|---|---|---|---|

@@ -1,10 +1,10 @@
 # Recovery from full scale
 
-A load step can take the current error from full scale to a small value of the same sign. GATE must not move, because a false high on the low-side switch overlaps the high-side switch. The recovery bench (`bench/recovery.sp`) holds the input at -FS for 300 ns, steps it in 1 ns to -0.04 FS, then does the same from +FS to +0.04 FS. The function meter judges it with the function bench's band and grace, so any GATE pulse inside a step counts as a wrong stretch (row recovery, both ranges, five locked corners). The deck also prints the closest approach of A to mid-rail after each step (a_margin_mv, negative once A has crossed), and the row recovery_mismatch holds its mean less 3 sigma over 30 mismatch samples above zero at ff_hot on the 200 uA range, where A comes closest.
+A load step can take the current error from full scale to a small value of the same sign. GATE must not move, because a false high on the low-side switch overlaps the high-side switch. The recovery bench (`bench/recovery.sp`) holds the input at -FS for 300 ns, steps it in 1 ns to -0.04 FS, then does the same from +FS to +0.04 FS. The function meter judges it with the function bench's band and grace, so any GATE pulse inside a step counts as a wrong stretch (row recovery, both ranges, five locked corners). The deck also prints the closest approach of A to mid-rail after each step (a_margin_mv, negative once A has crossed), and the row recovery_mismatch holds its mean less 3 sigma over 30 mismatch samples above zero at ff_hot on the 200 uA range, where A comes closest. Both rows are unmet and stand in the pending list.
 
 ## Failure
 
-The core as it stood (the drawn core of 99da6f8, wells as loads, recovery bench of 71dcbea run on it with `signoff sim records/skew.toml recovery`) gave wrong pulses on the 200 uA range at tt and ff_hot in both polarities, and at fs_hot in both ranges. The 20 uA range was clean at the five locked corners. At tt on the 200 uA range, after the -FS step:
+The core (drawn, wells as loads; the recovery bench of 71dcbea run on the core of 99da6f8 with `signoff sim records/skew.toml recovery`) gives wrong pulses on the 200 uA range at tt and ff_hot in both polarities, and at fs_hot in both ranges. The 20 uA range is clean at the five locked corners. At tt on the 200 uA range, after the -FS step:
 
 | Node | At -FS | Lowest after the step | Settled |
 |---|---|---|---|
@@ -20,7 +20,7 @@ At -FS the NMOS followers carry 20 uA per unit and the PMOS followers are far of
 
 ## Attempts
 
-Each was first tried with elements added in the bench to the extracted core, then the promising ones drawn.
+Each change was first tried with elements added in the bench to the extracted core, and the promising ones were drawn. None is kept.
 
 | Change | Recovery | Other rows |
 |---|---|---|
@@ -28,49 +28,18 @@ Each was first tried with elements added in the bench to the extracted core, the
 | Battery at 3 uA with 12 replicas (same Iq) | X reaches 0.550 V at tt; pulses remain at tt, ff_hot and fs_hot | |
 | Range switches four times wider | 10 mV to 30 mV less undershoot; pulses remain | |
 | XCM raised by 20 fF to 100 fF | no change | |
+| Gate clamp alone (below) | no change | |
 | XCN and XCP at 300 fF with the 3 uA battery, drawn | pulse at ff_hot, 200 uA range | |
 | XCN and XCP at 600 fF, drawn | clean at the five locked corners and at sf_cold and fs_hot | function at ss_cold 4 wrong periods (20 uA range), duty200 at ss_cold 2.10 pts, duty20 4.71 pts |
 | 600 fF and a current boost into a collapsed gate | strong boost: pulses at tt and ff; weak boost: clean | strong boost: duty200 0.65 pts; weak boost: duty200 1.98 pts, duty20 4.76 pts |
-| 600 fF and the gate clamp below, drawn | clean at seven corners | every row met (see below) |
+| 600 fF and the gate clamp, drawn (71dcbea to 0fbaf6d) | clean at seven corners; 11 of 30 mismatch samples pulse at ff_hot, 200 uA range | function at ss_cold 2 wrong periods (20 uA range), duty200 at ss_cold 2.04 pts, and the pair's function 6 wrong periods, in the sign-off run of fdd0dec |
+| 1 pF and the gate clamp | every mismatch sample clean | function at ss_cold 2 wrong periods, duty200 1.99 pts |
+| 300 fF and the gate clamp | pulses at ff_hot, ff_cold and fs_hot | |
 
-The 600 fF capacitors carry about nine tenths of a step of X onto GN and GP on the 200 uA range, so the off follower turns on before X reaches the trip. They cost the slow corners, where a battery half collapses whenever its source sits at a rail (full scale at ss_cold, the -1.8 FS part of the 10 % duty ramp). The collapsed half is then rebuilt by 1 uA through 600 fF, about 1.5 mV/ns against 10 mV/ns with 50 fF, and while it is short its follower conducts too little, which acts as an offset. The falling sawtooth crossing at ss_cold came 27 ns late. A boost current into the collapsed gate rebuilds it, but in the recovery step at tt the collapsed NMOS half is what keeps the NMOS followers from overdriving IN, and rebuilding it during the step brought the pulse back.
+The large bypass capacitors carry about nine tenths of a step of X onto GN and GP on the 200 uA range, so the off follower turns on before X reaches the trip. They cost the slow corners, where a battery half collapses whenever its source sits at a rail (full scale at ss_cold, the -1.8 FS part of the 10 % duty ramp). The collapsed half is then rebuilt by 1 uA through 600 fF, about 1.5 mV/ns against 10 mV/ns with 50 fF, and while it is short its follower conducts too little, which acts as an offset on the next slow crossing. A boost current into the collapsed gate rebuilds it, but in the recovery step at tt the collapsed NMOS half is what keeps the NMOS followers from overdriving IN, and rebuilding it during the step brought the pulse back.
 
-## Gate clamp
+The gate clamp acted on X instead. A sense copy of one replica carried a replica's current at rest, mirrored against a threshold from the bias line; when a battery half collapsed, a clamp device held X within one battery voltage of the gate that had stopped following it. With the clamp added in the bench, 600 fF passed every row at ss_cold (function 0 wrong periods, duty200 1.38 pts, duty20 2.74 pts). Drawn, with the wiring of its mirrors and the larger well on X, it let the second falling crossing of the function bench's sawtooth at ss_cold come at -0.110 FS against -0.068 FS before the change, past the bench's band and grace, and the binding function and duty_200u rows failed. A threshold twice as high did not move that crossing and brought back a pulse at ff_cold. The clamp was also shown to settle: a 2 fC kick on X with the clamp engaged at +-1.8 FS left X still to 0.03 mV 30 ns later at every corner.
 
-The clamp acts on X instead. A sense copy of one replica (XRNS, XRPS) carries a replica's current at rest. Its current is mirrored into BN (BP) against a threshold from the bias line. When a battery half collapses, the sense current falls, BN falls (BP rises), and XPCL (XNCL) holds X where the collapsed half still leaves its follower at the edge of conduction. The battery therefore never collapses far, and nothing pushes the gates during a step. The clamp is off at rest at every corner (BN within 60 mV of VDD, BP within 20 mV of VSS, `bench/clamp.sp` at the five corners) and off while EN is low. The sense branches draw about 1 uA from VDD at rest.
+## What is left
 
-The clamp is a feedback loop through the sense replica, the mirror and X. The row clamp_settle kicks X with 2 fC while the clamp is engaged at -1.8 FS and +1.8 FS, in both ranges, and requires X to be still within 1 mV 30 ns later. The kick moves X by 1.6 mV to 4.3 mV, and 30 ns later X moves by 0.03 mV at most (`signoff sim signoff/spordel.toml clamp` at b34e02e, five corners).
-
-## Figures
-
-Drawn and extracted core at 71dcbea, wells as loads, `signoff sim records/skew.toml recovery --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,fs_hot --at range200=0,1`:
-
-| Corner | A margin, 20 uA range | A margin, 200 uA range | Wrong pulses |
-|---|---|---|---|
-| tt | 600 mV | 596 mV | 0 |
-| ss_cold | 540 mV | 540 mV | 0 |
-| ss_hot | 540 mV | 540 mV | 0 |
-| ff_cold | 632 mV | 526 mV | 0 |
-| ff_hot | 612 mV | 269 mV | 0 |
-| sf_cold | 540 mV | 540 mV | 0 |
-| fs_hot | 386 mV | 467 mV | 0 |
-
-A margin equal to VDD/2 means A did not move.
-
-## Mismatch
-
-The nominal part clears every corner, but the row recovery_mismatch does not. At ff_hot on the 200 uA range, 11 of 30 fixed-seed samples still pulse after one of the two steps (`signoff sim signoff/spordel.toml offset20 recovery --samples 30` at 4cca0dd): the closest approach of A ranges from -608 mV to 430 mV, and its mean less 3 sigma is -1098 mV. The 200 uA range's offset spread (3 sigma about 3.7 uA) leaves those parts within about 4 uA of their trip after an 8 uA step, the same margin as the nominal part at 0.02 FS, which pulses there too. The row stays in the pending list with three attempts, each run with the same 30 samples (capacitance added in the bench to the drawn core of 4cca0dd):
-
-| Attempt | Recovery, 30 samples at ff_hot | ss_cold |
-|---|---|---|
-| 600 fF with the gate clamp (drawn) | 11 samples pulse | function, duty and delay met |
-| 1 pF with the gate clamp | no sample pulses, closest approach 145 mV | function 2 wrong periods on the 20 uA range, duty20 4.34 pts, duty200 1.99 pts |
-| 1 pF, the gate clamp and a 3 uA battery with 12 replicas | not run | function 2 wrong periods, delay200 5.54 ns |
-
-With 1 pF the residual collapse that the clamp allows is rebuilt too slowly again at ss_cold, and a three times larger battery did not change that. Closing the row needs either less offset spread on the 200 uA range (the trip mismatch of the input inverter and inv1 costs ten times the current there) or a clamp that holds the battery closer to its rest without acting during a step.
-
-## Step size
-
-A step to 0.02 FS instead of 0.04 FS leaves X half as far from the trip. There the 200 uA range still pulses at ff_hot (both steps) and at fs_hot (the -FS step), while tt is clean (`--at final=0.02`, same commit). The locked rows do not ask for it, and it stands in the pending list. `make skew` runs both step sizes at the skewed corners (skewed-corners record).
-
-The cost on the other rows is given in the datasheet, from the sign-off run named there. The 20 uA delay at ss_cold and the 200 uA delay at ss_cold rise by about 0.6 ns and 0.9 ns with the larger X load, and the loop at tt now opens at -FS on both ranges, where the clamp takes X over once GN is within about 30 mV of VDD (the loop row was already pending for the slow corners).
+The failure needs the off follower to turn on within about a nanosecond of a fast fall of X, while a battery half that collapsed at a rail must be rebuilt within a few tens of nanoseconds. Capacitive coupling serves the first and hurts the second. A fix is likely to need a class-AB control that keeps the off follower at a minimum current instead of a fixed battery per gate, which changes the input stage, and less offset spread on the 200 uA range: even with every nominal corner clean, the 600 fF design left a third of the mismatch samples at ff_hot within 4 uA of their trip after an 8 uA step, where they still pulsed. The rows recovery and recovery_mismatch stay in the pending list, and `make skew` records the skewed corners with steps to 0.04 FS and 0.02 FS (skewed-corners record).
