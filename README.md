@@ -31,15 +31,15 @@ The input node drives a CMOS inverter whose output X hangs the gates of a comple
 
 ## Results
 
-Every figure below comes from `signoff run` on each configuration in `signoff/` at 132b609, with every block extracted (capacitance only) and the drawn n-wells on signal nets as loads (note on the well loads). Later commits leave the circuits, the benches and the drawn geometry as they were. Each figure is the worst over the corners that its row runs at (the five locked corners unless the row says otherwise), and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C. [The datasheet](doc/datasheet.md) gives both ranges side by side, the model's figures, the second channel and every row of our own.
+Every figure below comes from `signoff run` on each configuration in `signoff/` at 97bedb3 (`.ci/run` on a clean clone), with every block extracted (capacitance only) and the drawn n-wells on signal nets as loads (note on the well loads). Later commits change only documents. Each figure is the worst over the corners that its row runs at (the five locked corners unless the row says otherwise), and over both ranges where the row asks for them. The offset and delay200 mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C, and the other mismatch rows say where they run. [The datasheet](doc/datasheet.md) gives both ranges side by side, the model's figures, the second channel and every row of our own.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
 | Function, typical corner | 0 wrong periods | 0 | tt, both ranges | extracted | met |
 | Function, every corner | 0 wrong periods | 0 | every corner, both ranges | extracted | met |
-| Delay, 20 uA range, +-1 uA | 15 ns | 8.36 ns | ss_cold | extracted | met |
-| Delay, 20 uA range, stretch | 8 ns | 8.36 ns | ss_cold | extracted | missed (stretch row, not binding) |
-| Delay, 200 uA range, +-10 uA | 6 ns | 4.15 ns | ss_cold | extracted | met |
+| Delay, 20 uA range, +-1 uA | 15 ns | 8.40 ns | ss_cold | extracted | met |
+| Delay, 20 uA range, stretch | 8 ns | 8.40 ns | ss_cold | extracted | missed (stretch row, not binding) |
+| Delay, 200 uA range, +-10 uA | 6 ns | 4.18 ns | ss_cold | extracted | met |
 | Gate rise and fall, 10 to 90 %, 3.0 V | 2 ns | 0.55 ns | ss_hot (run at the slow corners) | extracted | met |
 | Offset, 20 uA range | +-1 uA | -0.485 uA (mean -0.091 uA, sigma 0.131 uA) | tt, -20 C | extracted | met |
 | Offset, stretch | +-0.4 uA | -0.485 uA | tt, -20 C | extracted | missed (stretch row, not binding) |
@@ -47,24 +47,29 @@ Every figure below comes from `signoff run` on each configuration in `signoff/` 
 | Duty error, 200 uA range | 2 pts | 1.01 pts | ss_cold, 10 % | extracted | met |
 | Core power, +1 uA in | 300 uW | 107.7 uW | tt (run at tt only) | extracted | met |
 | Input loop peaking | 3 dB | 0.85 dB where the loop holds full scale | tt, 20 uA range | extracted | no figure at ss_cold and ss_hot, pending, out of reach after three attempts |
-| Model against transistors, 1 uA delay | 20 % | 3.8 % (model 4.70 ns, transistors 4.88 ns) | tt (run at tt only) | model and extracted | met |
+| Model against transistors, 1 uA delay | 20 % | 3.8 % (model 4.73 ns, transistors 4.92 ns) | tt (run at tt only) | model and extracted | met |
 | Systematic offset from the model (own row) | +-0.2 uA | -0.076 uA | tt | model | met |
 | Power-up, GATE high with VDD below 0.7 V, +FS in (own row) | 0 events | 0 | every corner, and VDD 1.08 V with VDDH at 3.0 V and 3.6 V | extracted | met |
 | Power-up, GATE high at any time, -FS in (own row) | 0 events | 0 | as above | extracted | met |
-| Power-up, both inputs, 10 mismatch samples of the hold (own rows) | 0 events | 0 | tt and ss_hot, VDDH 3.0 V | extracted | met |
+| Power-up, both inputs, 10 mismatch samples of the hold (own rows) | 0 events | 0 | tt, ss_hot and ss_cold, VDDH 3.0 V | extracted | met |
+| VDD-good hold, mean less 3 sigma of 30 samples (own row) | at least 0.7 V | 0.711 V (mean 0.737 V, sigma 8.7 mV) | ss_cold, VDDH 3.0 V | extracted | met |
+| VDD-good release, mean plus 3 sigma of 30 samples (own row) | at most 1.08 V | 1.055 V (mean 1.036 V, sigma 6.3 mV) | ff_cold, VDDH 3.6 V | extracted | met |
+| Recovery, wrong GATE pulses after a step from +-FS to +-0.04 FS (own row) | 0 | 2 stretches | tt, ff_cold and ff_hot, 200 uA range (the 20 uA range clean) | extracted | unmet, pending |
+| Recovery under mismatch, closest approach of A to mid-rail, mean less 3 sigma (own row) | at least 0 mV | -661 mV (every sample pulses) | ff_hot, 200 uA range | extracted | unmet, pending |
 | IN with EN low (own row) | 150 mV | 102.6 mV | ss_hot, 200 uA range | extracted | met |
 | VDD current with EN low, bias excluded (own row) | 1 uA | 0.43 uA | ff_hot, 200 uA range | extracted | met |
 | Rest of IN against VDD/2 (own row) | 50 mV | 7.6 mV | ff_hot, 200 uA range | extracted | met |
-| Delay, 200 uA range, every mismatch sample (own row) | 6 ns | 2.62 ns | tt, 110 C | extracted | met |
+| Delay, 200 uA range, every mismatch sample (own row) | 6 ns | 2.65 ns | tt, 110 C | extracted | met |
 | Both channels, function and each disabled in turn (own row, second channel) | 0 wrong periods | 0 | every corner, both ranges | extracted | met |
 | Quiet channel beside a full-scale channel (own row, second channel) | 0 edges | 0 | every corner, both ranges | extracted | met |
 | Offset of peak less valley channel (own row, second channel) | +-1 uA | -0.855 uA | tt, -20 C | extracted | met |
 | Core delay, IN to A (own row, core and pair of cores) | 11.1 ns | 6.81 ns | ss_cold (run at tt, ss_cold, ff_hot) | extracted core alone | met |
-| ls_hv hold, Y low while VDD is below 0.7 V (own row) | 0 events | 0 | tt, ss_cold, ss_hot, ff_hot | extracted ls_hv alone | met |
+| ls_hv hold, Y low while VDD is below 0.7 V (own row) | 0 events | 0 | tt, ss_cold, ss_hot, ff_hot, VDDH 3.0 V and 3.6 V | extracted ls_hv alone | met |
+| ls_hv hold voltage (own row) | at least 0.7 V | 0.732 V | ss_cold, VDDH 3.0 V | extracted ls_hv alone | met |
 | drv_hv GATE edge and delay at 3.0 V (own rows) | 2 ns, 1.5 ns | 0.55 ns, 0.66 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone | met |
 | DRC and LVS of cc_core, cc_core_dual, ls_hv and drv_hv | 0 errors, match | 0, match | | layout | met |
 
-The chain's configuration gives SIGNOFF OPEN, because loop_peaking stands in `signoff/pending` with its figure and reason. The other five configurations give SIGNOFF PASS. The well loads moved the 20 uA delay at ss_cold from 7.90 ns to 8.36 ns (note on the well loads), past the 8 ns stretch row, which is printed as missed.
+The chain's configuration gives SIGNOFF OPEN, because loop_peaking and the two recovery rows stand in `signoff/pending` with their figures and reasons. The other five configurations give SIGNOFF PASS. The well loads moved the 20 uA delay at ss_cold from 7.90 ns to 8.36 ns (note on the well loads), past the 8 ns stretch row, which is printed as missed, and the redrawn VDD-good detector of the level shifter added 0.03 ns to 0.04 ns to both delays (note on the spread of the hold).
 
 ![GATE after a 1 uA step at tt](doc/img/delay20.png)
 
@@ -109,13 +114,15 @@ cc_core_dual holds the peak and the valley channel, two complete cores that shar
 
 ## Status
 
-The chain, all four drawn cells, the model, the datasheet and the second channel are built. Every binding row is met at every corner it runs at, except the input loop peaking, which has no figure at ss_cold and ss_hot because the loop opens within full scale for want of follower headroom. Three attempts are recorded in the note on the input loop, and the row stands in `signoff/pending` with its best figure. Two stretch rows are missed and gate nothing: the 20 uA delay (8.36 ns against 8 ns at ss_cold) and the offset (-0.485 uA against 0.4 uA).
+The chain, all four drawn cells, the model, the datasheet and the second channel are built. Every binding row is met at every corner it runs at, except the input loop peaking, which has no figure at ss_cold and ss_hot because the loop opens within full scale for want of follower headroom. Three attempts each have a record of their own (the records of the Iq, wide-units and body-on-IN attempts), and the row stands in `signoff/pending` with its best figure. Two stretch rows are missed and gate nothing: the 20 uA delay (8.40 ns against 8 ns at ss_cold) and the offset (-0.485 uA against 0.4 uA).
+
+A step from full scale to 0.04 FS of the same sign still pulses GATE for about 2 ns on the 200 uA range at tt, ff_cold and ff_hot (DR31). The recovery rows are our own and stand unmet in `signoff/pending`. The changes tried, with the attempt that cleared every nominal corner but broke the function and 200 uA duty rows at ss_cold once drawn, are in the note on the recovery from full scale, and `make skew` keeps the skewed corners in the skewed-corners record.
 
 Two items of the specification and its review are not built, and stand in `signoff/pending` with their reasons: a script of our own for two of the kit's layout rules (for the reason given under Layout), and benches for the shared ground, supply ripple, a reference not taken from VDD and the gate stress of the sg13_hv devices at 3.6 V (DR21). The design notes in `doc/notes/` record each failure met on the way and the choices made, and `doc/design_review.rst` lists the faults found by the reviews with what covers each one. The crossings outside CI are in the note on the crossings.
 
 ## Sign-off
 
-The project needs the `signoff` command (version 1.6 or later) on the PATH, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/spordel.toml` runs the chain's benches with every block extracted and judges each figure against the locked limits. Most rows run at the five locked corners. The gate edge runs at the slow corners with the driver at 3.0 V, the core power and the model bench at tt, the offset and the delay200 mismatch rows with 30 fixed-seed samples at tt, and the power-up mismatch rows with 10 samples at tt and ss_hot. The noise bench is listed but not run, because no row uses it. `signoff run` on `signoff/cc_core.toml`, `signoff/cc_core_dual.toml`, `signoff/ls_hv.toml` and `signoff/drv_hv.toml` signs off each drawn cell, and `signoff run signoff/spordel_dual.toml` the two-channel chain. The last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its figure and reason.
+The project needs the `signoff` command (version 1.6 or later) on the PATH, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/spordel.toml` runs the chain's benches with every block extracted and judges each figure against the locked limits. Most rows run at the five locked corners. The gate edge runs at the slow corners with the driver at 3.0 V, the core power and the model bench at tt, the offset and the delay200 mismatch rows with 30 fixed-seed samples at tt, the power-up mismatch rows with 10 samples at tt, ss_hot and ss_cold, the hold and release spreads with 30 samples at ss_cold and ff_cold, and the recovery mismatch row with 30 samples at ff_hot. The noise bench is listed but not run, because no row uses it. `signoff run` on `signoff/cc_core.toml`, `signoff/cc_core_dual.toml`, `signoff/ls_hv.toml` and `signoff/drv_hv.toml` signs off each drawn cell, and `signoff run signoff/spordel_dual.toml` the two-channel chain. The last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its figure and reason.
 
 ## Use
 
@@ -140,7 +147,7 @@ Other targets:
 | `make loop-attempts` | The wide-units and body-on-IN attempts at the slow-corner loop, on copies of the project (their records). |
 | `make skew` | The function and recovery benches at sf_cold and fs_hot, with steps to 0.02 FS and 0.04 FS, written to the skewed-corners record (failures too). |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. In the sign-off runs of 132b609 the chain's benches took 1429 s with five ngspice processes and its two planted faults 159 s, the two-channel chain 880 s with three, and each drawn cell under a minute, while the two chains shared the machine's 8 cores.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone of 97bedb3 with an empty HOME it took 23 min 21 s on 8 cores and 158 CPU-minutes of user time. The chain's benches took 776 s and its two planted faults 185 s, the two-channel chain 357 s, and each drawn cell under a minute, the configurations running one after another. The power-up rows now take 759 CPU-s against 2694 CPU-s before their step ceiling was lifted, and the 40 runs of the two recovery rows about 400 CPU-s (the power-up figures from the note on the spread of the hold, the recovery figure summed over the runs of that sign-off).
 
 ## Files
 

@@ -38,16 +38,16 @@ The figures below hold over these conditions. The five locked corners are tt (1.
 - **Model**: the Python model of the model note, with its parameters from block simulations of the extracted chain at the same corner.
 - **Schematic**: every block as a schematic, with estimated wire loads.
 
-Unless a row says otherwise, the figures come from the sign-off runs of 132b609 (`signoff run` on each configuration in `signoff/`). A figure is the worst over the corners that its row runs at, the five locked corners unless the row says otherwise, and over both ranges where the row asks for them. Mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C.
+Unless a row says otherwise, the figures come from the sign-off runs of 97bedb3 (`signoff run` on each configuration in `signoff/`, through `.ci/run` on a clean clone). A figure is the worst over the corners that its row runs at, the five locked corners unless the row says otherwise, and over both ranges where the row asks for them. The offset and delay200 mismatch rows use 30 fixed-seed samples at tt, at -20 C and 110 C. Figures named with runs at 132b609 (the model records, the 200 uA offset, the crossings and the plots) predate the redrawn VDD-good detector of ls_hv, which moved the chain's delays by 0.03 ns to 0.04 ns and left the core as it was.
 
 ## Characteristics
 
 | Parameter | Condition | 20 uA range | 200 uA range | Limit | Source |
 |---|---|---|---|---|---|
 | Function: sawtooth, EN steps at +FS and +1.8 FS, slow crossing with noise | every corner | 0 wrong periods | 0 wrong periods | 0 | extracted |
-| Delay, input zero crossing to GATE at VDDH/2 | +-1 uA (20 uA range), +-10 uA (200 uA range), worst corner | 8.36 ns (ss_cold) | 4.15 ns (ss_cold) | 15 ns, 6 ns (stretch 8 ns on the 20 uA range) | extracted |
-| Delay at tt | as above | 4.88 ns | 2.40 ns | | extracted |
-| Delay at tt, model | as above | 4.70 ns | 2.45 ns | | model |
+| Delay, input zero crossing to GATE at VDDH/2 | +-1 uA (20 uA range), +-10 uA (200 uA range), worst corner | 8.40 ns (ss_cold) | 4.18 ns (ss_cold) | 15 ns, 6 ns (stretch 8 ns on the 20 uA range) | extracted |
+| Delay at tt | as above | 4.92 ns | 2.43 ns | | extracted |
+| Delay at tt, model | as above | 4.73 ns | 2.48 ns | | model |
 | GATE rise and fall, 10 to 90 % | VDDH 3.0 V, ss_cold and ss_hot | 0.55 ns (ss_hot) | | 2 ns | extracted |
 | Offset, mean plus and minus 3 sigma | tt, -20 C | -0.485 uA (mean -0.091 uA, sigma 0.131 uA) | -3.69 uA (mean -0.51 uA, sigma 1.06 uA) | +-1 uA on the 20 uA range (stretch +-0.4 uA), none on the 200 uA range | extracted |
 | Offset, mean plus and minus 3 sigma | tt, 110 C | -0.404 uA (mean -0.051 uA, sigma 0.118 uA) | -3.28 uA (mean -0.53 uA, sigma 0.92 uA) | as above | extracted |
@@ -60,7 +60,8 @@ Unless a row says otherwise, the figures come from the sign-off runs of 132b609 
 | Input-referred noise, rms, estimate | zero input, tt | 8.8 nA | 58.2 nA | | model bench's noise run on the extracted chain (estimate) |
 | Follower quiescent current per unit, NMOS / PMOS | balance, tt | 0.47 / 0.28 uA | | | model |
 | Model against transistors, 1 uA delay | tt | 3.8 % | | 20 % | model and extracted |
-| Static VDDH current, VDD valid and GATE high | every corner | 2.1 uA (ss_hot) to 11.6 uA (ff_cold) | | | extracted, powerup bench |
+| Static VDDH current, VDD valid and GATE high | every corner | 2.2 uA (ss_hot) to 10.0 uA (ff_cold) | | | extracted, powerup bench |
+| Static VDDH current, VDD at 0 | every corner | 0.77 uA (ss_hot) to 3.5 uA (ff_cold) | | | extracted, powerup bench |
 
 - The offset is the mean of the rising and falling trip currents, so the hysteresis does not move it. The 200 uA range's offset comes from the bench `offset200` of the model-records configuration, outside CI (`signoff sim records/model.toml offset200 --corner tt -j 3` at 132b609, every block extracted), which ramps at 60 nA/ns over +-30 uA. No row of the specification holds it. Its duty rows hold its effect on the duty. The model's spread is a sum of threshold errors over the devices that set the decision (model note). It is higher than the 30-sample spread of the single channel and close to that of each channel of the pair (0.15 uA to 0.19 uA, below).
 - The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The hysteresis current (about 0.2 uA and 1.4 uA) is set against them.
@@ -90,14 +91,19 @@ At ss_cold the delay does not fall monotonically with overdrive on the 20 uA ran
 | Power-up, GATE above 10 % of VDDH while VDD is below 0.7 V (VDDH first, VDD first, brown-out), +FS in | 0 events | 0 | every corner | extracted |
 | Power-up, GATE above 10 % of VDDH at any time, -FS in | 0 events | 0 | every corner | extracted |
 | Power-up, both inputs, at VDD 1.08 V, VDDH 3.0 V and 3.6 V | 0 events | 0 | every corner | extracted |
-| Power-up, both inputs, 10 mismatch samples of the hold, VDDH 3.0 V | 0 events | 0 | tt and ss_hot | extracted |
+| Power-up, both inputs, 10 mismatch samples of the hold, VDDH 3.0 V | 0 events | 0 | tt, ss_hot and ss_cold | extracted |
+| VDD-good hold in a brown-out, mean less 3 sigma of 30 samples | at least 0.7 V | 0.711 V (mean 0.737 V, sigma 8.7 mV) | ss_cold, VDDH 3.0 V | extracted |
+| VDD-good release, mean plus 3 sigma of 30 samples | at most 1.08 V | 1.055 V (mean 1.036 V, sigma 6.3 mV) | ff_cold, VDDH 3.6 V | extracted |
+| Recovery: wrong GATE pulses after 300 ns at +-FS and a 1 ns step to +-0.04 FS | 0 | 2 stretches | tt, ff_cold and ff_hot, 200 uA range; the 20 uA range is clean | extracted, unmet |
+| Recovery under mismatch: closest approach of A to mid-rail, mean less 3 sigma of 30 samples | at least 0 mV | -661 mV, every sample pulses | ff_hot, 200 uA range | extracted, unmet |
 | IN with EN low | 150 mV | 102.6 mV | ss_hot, 200 uA range | extracted |
 | VDD current with EN low, bias excluded | 1 uA | 0.43 uA | ff_hot, 200 uA range | extracted |
 | Rest of IN against VDD/2 | 50 mV | 7.6 mV | ff_hot, 200 uA range | extracted |
-| Delay, 200 uA range, every mismatch sample | 6 ns | 2.62 ns | tt, 110 C | extracted |
+| Delay, 200 uA range, every mismatch sample | 6 ns | 2.65 ns | tt, 110 C | extracted |
 | Systematic offset from the model, 20 uA range | +-0.2 uA | -0.076 uA | tt | model |
 | Core delay, IN to A, +-1 uA, 20 uA range | 11.1 ns | 6.81 ns | ss_cold (run at tt, ss_cold, ff_hot) | extracted core alone |
-| ls_hv hold, Y below VDDH/2 while VDD is below 0.7 V | 0 events | 0 | tt, ss_cold, ss_hot, ff_hot | extracted ls_hv alone |
+| ls_hv hold, Y below VDDH/2 while VDD is below 0.7 V | 0 events | 0 | tt, ss_cold, ss_hot, ff_hot, VDDH 3.0 V and 3.6 V | extracted ls_hv alone |
+| ls_hv hold voltage in a brown-out | at least 0.7 V | 0.732 V | ss_cold, VDDH 3.0 V | extracted ls_hv alone |
 | drv_hv GATE rise and fall, 10 to 90 %, at 3.0 V | 2 ns | 0.55 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone |
 | drv_hv delay, Y to GATE at VDDH/2, at 3.0 V | 1.5 ns | 0.66 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone |
 
@@ -105,7 +111,7 @@ The crossings that the operating conditions allow beyond the locked corners (slo
 
 ## Second channel
 
-Each channel repeats cc_core, ls_hv and drv_hv, and only VDD, VDDH and VSS are shared. The figures come from `signoff run signoff/spordel_dual.toml` and `signoff run signoff/cc_core_dual.toml` at 132b609. The two cores are drawn as a mirrored pair (cc_core_dual, 88.2 um by 149.6 um) with 0.09 fF of coupling between the channels in the extraction.
+Each channel repeats cc_core, ls_hv and drv_hv, and only VDD, VDDH and VSS are shared. The figures come from `signoff run signoff/spordel_dual.toml` and `signoff run signoff/cc_core_dual.toml` at 97bedb3. The two cores are drawn as a mirrored pair (cc_core_dual, 88.2 um by 149.6 um) with 0.09 fF of coupling between the channels in the extraction.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
@@ -130,8 +136,9 @@ The offset difference has no limit in the specification. We hold it to the 1 uA 
 
 ## Unmet and out of reach
 
-- **Input loop peaking (binding, unmet).** At ss_cold and ss_hot the input loop opens within full scale, because the followers run out of headroom at 1.08 V, so the loop bench gives no figure there. The loop is closed from 0 to +0.1 FS at ss_cold and from -0.2 FS to +0.2 FS at ss_hot, and the closed points peak by at most 0.70 dB and 0.49 dB. Where the loop holds full scale the worst is 0.85 dB. Three recorded attempts (the quiescent-current sweep, wider units, NMOS followers with their body on IN) leave ss_cold open (note on the input loop). Beyond the closed span the conducting follower clamps IN, and the function and duty rows are met in both ranges at both slow corners.
-- **20 uA delay stretch (not binding, missed).** 8.36 ns against 8 ns at ss_cold, since the well loads are carried (note on the well loads).
+- **Input loop peaking (binding, unmet).** At ss_cold and ss_hot the input loop opens within full scale, because the followers run out of headroom at 1.08 V, so the loop bench gives no figure there. The loop is closed from 0 to +0.1 FS at ss_cold and from -0.2 FS to +0.2 FS at ss_hot, and the closed points peak by at most 0.70 dB and 0.49 dB. Where the loop holds full scale the worst is 0.85 dB. Three recorded attempts (the quiescent-current sweep, wider units, NMOS followers with their body on IN) leave ss_cold open (records of the Iq, wide-units and body-on-IN attempts). Beyond the closed span the conducting follower clamps IN, and the function and duty rows are met in both ranges at both slow corners.
+- **Recovery from full scale (own rows, unmet).** After 300 ns at -FS or +FS, a 1 ns step to -0.04 FS or +0.04 FS pulses GATE for about 2 ns on the 200 uA range at tt, ff_cold and ff_hot, and at the skewed corner fs_hot in both ranges. The follower that was off turns on too slowly, because its gate follows only half of a fast swing of X. The changes tried and why none was kept are in the note on the recovery from full scale. An integrator should expect a false pulse of about 2 ns when the current error drops from full scale to a few percent of it in a nanosecond on the 200 uA range.
+- **20 uA delay stretch (not binding, missed).** 8.40 ns against 8 ns at ss_cold, since the well loads are carried (note on the well loads).
 - **Offset stretch (not binding, missed).** -0.485 uA against +-0.4 uA at -20 C.
 
 ## Schematic against extracted core
