@@ -4,7 +4,7 @@ A load step can take the current error from full scale to a small value of the s
 
 ## Failure
 
-The core (drawn, wells as loads; the recovery bench of 71dcbea run on the core of 99da6f8 with `signoff sim records/skew.toml recovery`) gives wrong pulses on the 200 uA range at tt and ff_hot in both polarities, and at fs_hot in both ranges. The 20 uA range is clean at the five locked corners. At tt on the 200 uA range, after the -FS step:
+The core (drawn, wells as loads; the recovery bench of 71dcbea run on the core of 99da6f8 with `signoff sim records/skew.toml recovery`) gives wrong pulses on the 200 uA range at tt, ff_cold and ff_hot in both polarities (the sign-off run of 97bedb3 agrees), at fs_hot in both ranges and at sf_cold on the 200 uA range (skewed-corners record). The 20 uA range is clean at the five locked corners. At tt on the 200 uA range, after the -FS step:
 
 | Node | At -FS | Lowest after the step | Settled |
 |---|---|---|---|
