@@ -46,7 +46,7 @@ Every figure below comes from `signoff run` on each configuration in `signoff/` 
 | Duty error, 20 uA range | 5 pts | 2.67 pts | ss_cold, 90 % | extracted | met |
 | Duty error, 200 uA range | 2 pts | 1.01 pts | ss_cold, 10 % | extracted | met |
 | Core power, +1 uA in | 300 uW | 107.7 uW | tt (run at tt only) | extracted | met |
-| Input loop peaking | 3 dB | 0.85 dB where the loop holds full scale | tt, 20 uA range | extracted | no figure at ss_cold and ss_hot, pending, out of reach after three attempts |
+| Input loop peaking | 3 dB | 0.85 dB where the loop holds full scale | tt, 20 uA range | extracted | no figure at ss_cold and ss_hot, pending with three recorded attempts |
 | Model against transistors, 1 uA delay | 20 % | 3.8 % (model 4.73 ns, transistors 4.92 ns) | tt (run at tt only) | model and extracted | met |
 | Systematic offset from the model (own row) | +-0.2 uA | -0.076 uA | tt | model | met |
 | Power-up, GATE high with VDD below 0.7 V, +FS in (own row) | 0 events | 0 | every corner, and VDD 1.08 V with VDDH at 3.0 V and 3.6 V | extracted | met |
@@ -158,7 +158,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean
 | `model/` | The meters used by the benches (`meter.py`), and the model: its block simulations, equations, mismatch sum, long records and command benches. Tests are in `tests/`. |
 | `layout/` | The layout scripts of cc_core, cc_core_dual, ls_hv and drv_hv. |
 | `signoff/` | The sign-off configurations of the chain, the core, the pair of cores, the level shifter, the driver and the two-channel chain, the locked limits and the pending list. |
-| `crossings/`, `records/` | The crossings and model-records configurations, outside CI. |
+| `crossings/`, `records/` | The crossings, model-records and skewed-corners configurations, outside CI. |
 | `tests/faults/` | The planted faults, each a patch that the sign-off applies to a copy. |
-| `tools/` | gm/ID table builder, the quiescent-current sweep, the slow-corner loop attempts, the plots and the model-records tables, with the kit paths and locked corners they share in `kit.py`. |
+| `tools/` | gm/ID table builder, the quiescent-current sweep, the slow-corner loop attempts, the plots, the model-records tables and the skewed-corners record, with the kit paths and locked corners they share in `kit.py`. |
 | `doc/` | The datasheet, the model note, the design review table and the design notes. |
