@@ -137,7 +137,7 @@ The offset difference has no limit in the specification. We hold it to the 1 uA 
 ## Unmet and out of reach
 
 - **Input loop peaking (binding, unmet).** At ss_cold and ss_hot the input loop opens within full scale, because the followers run out of headroom at 1.08 V, so the loop bench gives no figure there. The loop is closed from 0 to +0.1 FS at ss_cold and from -0.2 FS to +0.2 FS at ss_hot, and the closed points peak by at most 0.70 dB and 0.49 dB. Where the loop holds full scale the worst is 0.85 dB. Three recorded attempts (the quiescent-current sweep, wider units, NMOS followers with their body on IN) leave ss_cold open (records of the Iq, wide-units and body-on-IN attempts). Beyond the closed span the conducting follower clamps IN, and the function and duty rows are met in both ranges at both slow corners.
-- **Recovery from full scale (own rows, unmet).** After 300 ns at -FS or +FS, a 1 ns step to -0.04 FS or +0.04 FS pulses GATE for about 2 ns on the 200 uA range at tt, ff_cold and ff_hot, and at the skewed corner fs_hot in both ranges. The follower that was off turns on too slowly, because its gate follows only half of a fast swing of X. The changes tried and why none was kept are in the note on the recovery from full scale. An integrator should expect a false pulse of about 2 ns when the current error drops from full scale to a few percent of it in a nanosecond on the 200 uA range.
+- **Recovery from full scale (own rows, unmet).** After 300 ns at -FS or +FS, a 1 ns step to -0.04 FS or +0.04 FS pulses GATE for about 2 ns on the 200 uA range at tt, ff_cold and ff_hot, and at the skewed corners fs_hot (both ranges) and sf_cold (200 uA range) of the skewed-corners record. The follower that was off turns on too slowly, because its gate follows only half of a fast swing of X. The changes tried and why none was kept are in the note on the recovery from full scale. An integrator should expect a false pulse of about 2 ns when the current error drops from full scale to a few percent of it in a nanosecond on the 200 uA range.
 - **20 uA delay stretch (not binding, missed).** 8.40 ns against 8 ns at ss_cold, since the well loads are carried (note on the well loads).
 - **Offset stretch (not binding, missed).** -0.485 uA against +-0.4 uA at -20 C.
 

@@ -20,7 +20,7 @@ At -FS the NMOS followers carry 20 uA per unit and the PMOS followers are far of
 
 ## Attempts
 
-Each change was first tried with elements added in the bench to the extracted core, and the promising ones were drawn. None is kept.
+Each change was first tried with elements added in the bench to the extracted core, and the promising ones were drawn. None is kept. Every figure in the table is extracted (wells as loads) and comes from `signoff sim` of the recovery bench at tt, ff_cold, ff_hot and fs_hot (seven corners where the table says so) and of the function, duty20 and duty200 benches at ss_cold. The rows without a commit ran on the drawn core of 99da6f8 or on drawn cores that were never committed, with the added elements in a deck that was not kept, so they cannot be repeated from a commit. The drawn gate-clamp version is in the history from 71dcbea to 0fbaf6d.
 
 | Change | Recovery | Other rows |
 |---|---|---|
