@@ -191,7 +191,7 @@ A third reading covered the drawn core, the benches and the signed figures, by r
 Review of the hold, the records and the recovery
 ------------------------------------------------
 
-A fourth reading covered the drawn level shifter and driver, a fifth the plan for the macro and for the regulator's conditions, and a run outside the project's benches found the sixth case. The rows below are those that this work covers. DR22, DR25, DR26 and DR30 belong to the macro and the regulator's conditions, which are not built yet.
+A fourth reading covered the drawn level shifter and driver, a fifth the plan for the macro and for the regulator's conditions, and a run outside the project's benches found the sixth case. The rows below are those that this work covers. DR22, DR25, DR26 and DR30 belong to the macro and the regulator's conditions, which are not built yet, and stand in the pending list.
 
 .. list-table::
    :header-rows: 1

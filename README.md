@@ -118,7 +118,7 @@ The chain, all four drawn cells, the model, the datasheet and the second channel
 
 A step from full scale to 0.04 FS of the same sign still pulses GATE for about 2 ns on the 200 uA range at tt, ff_cold and ff_hot (DR31). The recovery rows are our own and stand unmet in `signoff/pending`. The changes tried, with the attempt that cleared every nominal corner but broke the function and 200 uA duty rows at ss_cold once drawn, are in the note on the recovery from full scale, and `make skew` keeps the skewed corners in the skewed-corners record.
 
-Two items of the specification and its review are not built, and stand in `signoff/pending` with their reasons: a script of our own for two of the kit's layout rules (for the reason given under Layout), and benches for the shared ground, supply ripple, a reference not taken from VDD and the gate stress of the sg13_hv devices at 3.6 V (DR21). The design notes in `doc/notes/` record each failure met on the way and the choices made, and `doc/design_review.rst` lists the faults found by the reviews with what covers each one. The crossings outside CI are in the note on the crossings.
+Several items of the specification and its review are not built, and stand in `signoff/pending` with their reasons: a script of our own for two of the kit's layout rules (for the reason given under Layout), benches for the shared ground, supply ripple, a reference not taken from VDD and the gate stress of the sg13_hv devices at 3.6 V (DR21), the macro with its abutting level shifter and driver (DR22, DR26, DR30), and a bench that moves the switch's drain (DR25). The design notes in `doc/notes/` record each failure met on the way and the choices made, and `doc/design_review.rst` lists the faults found by the reviews with what covers each one. The crossings outside CI are in the note on the crossings.
 
 ## Sign-off
 
