@@ -43,13 +43,13 @@ Every figure below comes from `signoff run` on each configuration in `signoff/` 
 | Gate rise and fall, 10 to 90 %, 3.0 V | 2 ns | 0.55 ns | ss_hot (run at the slow corners) | extracted | met |
 | Offset, 20 uA range | +-1 uA | -0.485 uA (mean -0.091 uA, sigma 0.131 uA) | tt, -20 C | extracted | met |
 | Offset, stretch | +-0.4 uA | -0.485 uA | tt, -20 C | extracted | missed (stretch row, not binding) |
-| Duty error, 20 uA range | 5 pts | 2.67 pts | ss_cold, 90 % | extracted | met |
-| Duty error, 200 uA range | 2 pts | 1.01 pts | ss_cold, 10 % | extracted | met |
+| Duty error, 20 uA range, 2 MHz sawtooth falling over each period, 1 ns rise | 5 pts | 2.67 pts | ss_cold, 90 % | extracted | met |
+| Duty error, 200 uA range, 2 MHz sawtooth falling over each period, 1 ns rise | 2 pts | 1.01 pts | ss_cold, 10 % | extracted | met |
 | Core power, +1 uA in | 300 uW | 107.7 uW | tt (run at tt only) | extracted | met |
 | Input loop peaking | 3 dB | 0.85 dB where the loop holds full scale | tt, 20 uA range | extracted | no figure at ss_cold and ss_hot, pending with three recorded attempts |
 | Model against transistors, 1 uA delay | 20 % | 3.8 % (model 4.73 ns, transistors 4.92 ns) | tt (run at tt only) | model and extracted | met |
 | Systematic offset from the model (own row) | +-0.2 uA | -0.076 uA | tt | model | met |
-| Power-up, GATE high with VDD below 0.7 V, +FS in (own row) | 0 events | 0 | every corner, and VDD 1.08 V with VDDH at 3.0 V and 3.6 V | extracted | met |
+| Power-up, GATE high with VDD below 0.7 V, +FS in (own row) | 0 events | 0 | VDDH first, VDD first and a VDD brown-out, every corner, and VDD 1.08 V with VDDH at 3.0 V and 3.6 V | extracted | met |
 | Power-up, GATE high at any time, -FS in (own row) | 0 events | 0 | as above | extracted | met |
 | Power-up, both inputs, 10 mismatch samples of the hold (own rows) | 0 events | 0 | tt, ss_hot and ss_cold, VDDH 3.0 V | extracted | met |
 | VDD-good hold, mean less 3 sigma of 30 samples (own row) | at least 0.7 V | 0.711 V (mean 0.737 V, sigma 8.7 mV) | ss_cold, VDDH 3.0 V | extracted | met |
@@ -90,7 +90,7 @@ cc_core is drawn by `layout/cc_core.py` with gdstk, with the transistors and MIM
 
 `signoff run signoff/cc_core.toml` signs the drawn core off on its own: DRC with the kit's deck (its antenna rules are not run), LVS in netgen against the schematics of cc_core and its children, capacitance-only extraction, and one row of our own, the IN to A delay of the core with the level shifter's input inverter as its load after a +-1 uA step on the 20 uA range, at tt, ss_cold and ff_hot. Its limit is the 20 uA range's budget for the input stage and the two inverters, 10.0 ns plus 1.1 ns.
 
-ls_hv and drv_hv are drawn by `layout/ls_hv.py` and `layout/drv_hv.py` in the same manner, each with its own configuration (DRC, LVS and one row on the block alone). ls_hv (89.0 um by 17.1 um) puts each NMOS under its PMOS partner, with the matched pairs side by side, the VDD-side inverter in an island of its own outside the thick oxide and the four reference diodes in wells of their own. drv_hv (20.2 um by 13.6 um) has its output devices fingered with GATE on the inner strips and a tie ring around each. Y leaves ls_hv on the right and enters drv_hv on the left, where the two abut (note on the layout of the level shifter and the driver).
+ls_hv and drv_hv are drawn by `layout/ls_hv.py` and `layout/drv_hv.py` in the same manner, each with its own configuration (DRC, LVS and one row on the block alone). ls_hv (89.0 um by 17.1 um) puts each NMOS under its PMOS partner, with the matched pairs side by side, the VDD-side inverter in an island of its own outside the thick oxide and the four reference diodes in wells of their own. drv_hv (20.2 um by 13.6 um) has its output devices fingered with GATE on the inner strips and a tie ring around each. Y leaves ls_hv on the right and enters drv_hv on the left. The two cells do not abut as drawn, and are wired between Y, VDDH and VSS until the macro is drawn (DR22; note on the layout of the level shifter and the driver).
 
 In `signoff/spordel.toml` and `signoff/spordel_dual.toml` the three blocks are listed with their layouts, so every bench of both chains simulates extracted netlists. The kit's Magic extraction carries no well capacitance, so `make layout` also writes every drawn n-well on a signal net (the follower well on IN, the replica well on X and the three wells of the level shifter's reference ladder) as a capacitor with the kit's junction figures, and the bench fixtures hang them on those nets. The only estimated load left is the 20 fF route from GATE to the switch, which lies outside the IP.
 

@@ -27,10 +27,10 @@ Spordel is the PWM current comparator, level shifter and low-side gate driver of
 | IBIAS | 10 | 10 | uA |
 | Input full scale, RANGE low | -20 | 20 | uA |
 | Input full scale, RANGE high | -200 | 200 | uA |
-| Source | 100 kOhm in parallel with 50 fF, 1 ns edges | | |
+| Source | 100 kOhm in parallel with 50 fF, returned to VDD/2 of the core supply, 1 ns edges | | |
 | GATE load | sg13_hv NMOS, 200 um by 0.45 um (about 0.45 pF) | | |
 
-The figures below hold over these conditions. The five locked corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.6 V, -20 C), ss_hot (1.08 V, 3.0 V, 110 C), ff_cold and ff_hot (1.32 V, 3.6 V, -20 C and 110 C). Slow corners take the worst passives and fast corners the best. Inputs up to 1.8 FS are judged by the function and duty rows.
+The figures below hold over these conditions. The five locked corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.6 V, -20 C), ss_hot (1.08 V, 3.0 V, 110 C), ff_cold and ff_hot (1.32 V, 3.6 V, -20 C and 110 C). Slow corners take the worst passives and fast corners the best. Inputs up to 1.8 FS are judged by the function and duty rows. Each mV between the source's reference and VDD/2 draws 10 nA through the 100 kOhm and moves the trip by 10 nA, so a fixed reference adds offset at the ends of the core supply. No bench returns the source to a fixed reference (DR21, pending).
 
 ## Sources of the figures
 
@@ -53,7 +53,7 @@ Unless a row says otherwise, the figures come from the sign-off runs of 97bedb3 
 | Offset, mean plus and minus 3 sigma | tt, 110 C | -0.404 uA (mean -0.051 uA, sigma 0.118 uA) | -3.28 uA (mean -0.53 uA, sigma 0.92 uA) | as above | extracted |
 | Offset, model | tt, 27 C | -0.076 uA, sigma 0.170 uA | -0.25 uA, sigma 1.23 uA | | model |
 | Hysteresis, between the two trips | tt, model | 0.37 uA | 2.30 uA | | model |
-| Duty error, 2 MHz sawtooth over full scale | 10, 50 and 90 % duty | 2.67 pts (ss_cold, 90 %) | 1.01 pts (ss_cold, 10 %) | 5 pts, 2 pts | extracted |
+| Duty error, 2 MHz sawtooth over full scale, falling over each period, 1 ns rise | 10, 50 and 90 % duty | 2.67 pts (ss_cold, 90 %) | 1.01 pts (ss_cold, 10 %) | 5 pts, 2 pts | extracted |
 | Core supply power | +1 uA in, 20 uA range, tt only | 107.7 uW | | 300 uW | extracted |
 | Input loop peaking, where the loop holds full scale | DC inputs 0 to +-1.8 FS, tt, ff_cold, ff_hot | 0.85 dB (tt) | 0.56 dB (ff_cold) | 3 dB | extracted |
 | Input loop peaking at the slow corners, closed points only | ss_cold (0 to +0.1 FS closed), ss_hot (-0.2 FS to +0.2 FS closed) | 0.18 dB (ss_cold), 0.49 dB (ss_hot) | 0.70 dB (ss_cold), 0.43 dB (ss_hot) | 3 dB | extracted |
@@ -65,7 +65,7 @@ Unless a row says otherwise, the figures come from the sign-off runs of 97bedb3 
 
 - The offset is the mean of the rising and falling trip currents, so the hysteresis does not move it. The 200 uA range's offset comes from the bench `offset200` of the model-records configuration, outside CI (`signoff sim records/model.toml offset200 --corner tt -j 3` at 132b609, every block extracted), which ramps at 60 nA/ns over +-30 uA. No row of the specification holds it. Its duty rows hold its effect on the duty. The model's spread is a sum of threshold errors over the devices that set the decision (model note). It is higher than the 30-sample spread of the single channel and close to that of each channel of the pair (0.15 uA to 0.19 uA, below).
 - The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The hysteresis current (about 0.2 uA and 1.4 uA) is set against them.
-- The duty error holds at every corner at 10, 50 and 90 % duty, where the input reaches 1.8 FS.
+- The duty error holds at every corner at 10, 50 and 90 % duty, where the input reaches 1.8 FS. A sawtooth that rises over each period and falls in 1 ns gives larger errors and is not in the duty rows.
 - The input loop opens within full scale at ss_cold and ss_hot for want of follower headroom, so the loop_peaking row has no figure there (pending, below). The row above gives the peaking of the points where the loop is closed. Beyond them the conducting follower clamps IN, and the function and duty rows judge the recovery.
 - The sg13_hv devices of ls_hv and drv_hv see up to 3.6 V between gate and source at the top of the driver supply. The kit's process specification (section 2, process control parameters) allows VGS up to 3.3 V on sg13_hv devices. No bench checks this stress yet (DR21, pending).
 
@@ -106,6 +106,8 @@ At ss_cold the delay does not fall monotonically with overdrive on the 20 uA ran
 | ls_hv hold voltage in a brown-out | at least 0.7 V | 0.732 V | ss_cold, VDDH 3.0 V | extracted ls_hv alone |
 | drv_hv GATE rise and fall, 10 to 90 %, at 3.0 V | 2 ns | 0.55 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone |
 | drv_hv delay, Y to GATE at VDDH/2, at 3.0 V | 1.5 ns | 0.66 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone |
+
+The hold compares VDD with VDDH/4, so it holds GATE low only while VDD is below about a quarter of VDDH. With both supplies ramping up together it lets go before VDD reaches 0.7 V and GATE follows a positive input, which fails the power-up row at the fast corners.
 
 The crossings that the operating conditions allow beyond the locked corners (slow and cold with VDDH at 3.0 V, fast and hot at VDD 1.08 V, transistors and passives at opposite ends) were run once outside CI with `make crossings` at 132b609, for the core delay, the pair's delay, delay20, delay200 and the loop bench (note on the crossings). Their rows are met there, except the input loop peaking, which has no figure at the slow and cold crossings, as at ss_cold, and the 20 uA delay stretch, missed at 8.38 ns at ss_cold with VDDH at 3.0 V. No other bench was run at the crossings.
 

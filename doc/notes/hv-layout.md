@@ -13,7 +13,7 @@ ls_hv is 89.0 um by 17.1 um. It was 61.7 um wide until the VDD-good detector was
 - The VDD-side inverter (XMinvn, XMinvp) sits at the left end, outside the thick oxide. Its PMOS has an n-well and a VDD rail of its own, 1.9 um from the VDDH well (NW.b1 asks 1.8 um), and the VSS tie is split where the thick oxide begins.
 - The four ladder diodes sit at the right end in one orientation. XMref1 is on the VDDH well, and XMref2 to XMref4 each have a well of their own, 1.8 um apart, whose tie and rail segment carry the source. Each diode's drain joins the next rail segment on Metal2 across the gap. XMref4's gate and drain go straight down to the VSS rail past the end of the NMOS row.
 - The MOS capacitors (XMcap, XMycap, XMholdcap, XMlowcap to VDDH, XMgoodcap to VSS) have both strips on their rail.
-- A enters on the left and Y leaves on the right, on Metal3 lanes at the cell's edge, where drv_hv abuts.
+- A enters on the left and Y leaves on the right, on Metal3 lanes. ls_hv and drv_hv do not abut as drawn, and are wired between Y, VDDH and VSS until the macro is drawn (DR22).
 
 The three ladder wells float at about 3/4, 1/2 and 1/4 of VDDH. `layout/ls_hv.py --wells` writes them to `bench/ls_hv_wells.spice` as capacitors, in the manner of the core's wells (note on the well loads), and the chain's benches hang them on the ladder nodes.
 
