@@ -65,7 +65,7 @@ Unless a row says otherwise, the figures come from the sign-off runs of 97bedb3 
 
 - The offset is the mean of the rising and falling trip currents, so the hysteresis does not move it. The 200 uA range's offset comes from the bench `offset200` of the model-records configuration, outside CI (`signoff sim records/model.toml offset200 --corner tt -j 3` at 132b609, every block extracted), which ramps at 60 nA/ns over +-30 uA. No row of the specification holds it. Its duty rows hold its effect on the duty. The model's spread is a sum of threshold errors over the devices that set the decision (model note). It is higher than the 30-sample spread of the single channel and close to that of each channel of the pair (0.15 uA to 0.19 uA, below).
 - The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The hysteresis current (about 0.2 uA and 1.4 uA) is set against them.
-- The duty error holds at every corner at 10, 50 and 90 % duty, where the input reaches 1.8 FS. A sawtooth that rises over each period and falls in 1 ns gives larger errors and is not in the duty rows.
+- The duty error holds at every corner at 10, 50 and 90 % duty, where the input reaches 1.8 FS. A sawtooth that rises over each period and falls in 1 ns gave larger errors, still inside the limits, in a run outside the project's benches. It is not in the duty rows, and no bench of the project runs it.
 - The input loop opens within full scale at ss_cold and ss_hot for want of follower headroom, so the loop_peaking row has no figure there (pending, below). The row above gives the peaking of the points where the loop is closed. Beyond them the conducting follower clamps IN, and the function and duty rows judge the recovery.
 - The sg13_hv devices of ls_hv and drv_hv see up to 3.6 V between gate and source at the top of the driver supply. The kit's process specification (section 2, process control parameters) allows VGS up to 3.3 V on sg13_hv devices. No bench checks this stress yet (DR21, pending).
 
@@ -107,7 +107,7 @@ At ss_cold the delay does not fall monotonically with overdrive on the 20 uA ran
 | drv_hv GATE rise and fall, 10 to 90 %, at 3.0 V | 2 ns | 0.55 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone |
 | drv_hv delay, Y to GATE at VDDH/2, at 3.0 V | 1.5 ns | 0.66 ns | ss_hot (run at tt, ss_cold, ss_hot, ff_hot) | extracted drv_hv alone |
 
-The hold compares VDD with VDDH/4, so it holds GATE low only while VDD is below about a quarter of VDDH. With both supplies ramping up together it lets go before VDD reaches 0.7 V and GATE follows a positive input, which fails the power-up row at the fast corners.
+The hold compares VDD with VDDH/4, so it holds GATE low only while VDD is below about a quarter of VDDH. With both supplies ramping up together it lets go before VDD reaches 0.7 V and GATE follows a positive input, which fails the power-up row at the fast corners in a run outside the project's benches. No bench of the project ramps both supplies together.
 
 The crossings that the operating conditions allow beyond the locked corners (slow and cold with VDDH at 3.0 V, fast and hot at VDD 1.08 V, transistors and passives at opposite ends) were run once outside CI with `make crossings` at 132b609, for the core delay, the pair's delay, delay20, delay200 and the loop bench (note on the crossings). Their rows are met there, except the input loop peaking, which has no figure at the slow and cold crossings, as at ss_cold, and the 20 uA delay stretch, missed at 8.38 ns at ss_cold with VDDH at 3.0 V. No other bench was run at the crossings.
 
